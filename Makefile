@@ -1,0 +1,65 @@
+# ESCAL build and checks
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := escal_pu_unit escal_pd_unit escal_pu_half escal_pd_half escal_pu_rep escal_pd_rep \
+          escal_pd_rep_half escal_predrv escal_rx escal_clamp escal_esd_primary escal_zq_esd escal_cmp
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+GENERATED := circuits/escal_out.spice circuits/escal_zq.spice
+STIMULI := build/stim/prbs7_800.spice build/stim/prbs7_1200.spice
+COSIM := build/rtl/escal_ctrl_cosim.vvp
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all netlists generated rtl stimuli calibrate test clean
+.DELETE_ON_ERROR:
+
+all: calibrate
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder under HOME, and exits 1 without a netlist
+# when several start in the same second with file-based undo
+build/netlist/%.spice: circuits/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(CURDIR)/$(@D) -N $(@F) $<
+	@test -s $@
+
+generated: $(GENERATED)
+
+circuits/escal_out.spice: tools/gen_out.tcl
+	tclsh $< > $@
+
+circuits/escal_zq.spice: tools/gen_zq.tcl
+	tclsh $< > $@
+
+rtl: $(COSIM)
+
+$(COSIM): rtl/escal_ctrl.sv rtl/escal_ctrl_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ rtl/escal_ctrl_cosim.sv rtl/escal_ctrl.sv
+
+stimuli: $(STIMULI)
+
+build/stim/prbs7_800.spice: tools/prbs.tcl
+	@mkdir -p $(@D)
+	tclsh $< -name prbs7_800 -ui 1.25e-9 -edge 50e-12 -start 400e-9 -periods 1 > $@
+
+build/stim/prbs7_1200.spice: tools/prbs.tcl
+	@mkdir -p $(@D)
+	tclsh $< -name prbs7_1200 -ui 0.8333333e-9 -edge 50e-12 -start 600e-9 -periods 1 > $@
+
+build: netlists generated rtl stimuli
+
+# Main job: calibration at the typical corner, printing codes and impedances
+calibrate: build
+	signoff sim signoff/escal.toml calibration --corner tt
+
+test: build
+	tclsh tests/all.tcl
+	@for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,132 @@
+ESCAL HBM: plus and minus 1 kV from PAD and from ZQ to VSS, unpowered
+.include $ROOT/build/netlist/escal_pu_unit.spice
+.include $ROOT/build/netlist/escal_pd_unit.spice
+.include $ROOT/build/netlist/escal_pu_half.spice
+.include $ROOT/build/netlist/escal_pd_half.spice
+.include $ROOT/build/netlist/escal_predrv.spice
+.include $ROOT/build/netlist/escal_rx.spice
+.include $ROOT/build/netlist/escal_clamp.spice
+.include $ROOT/build/netlist/escal_esd_primary.spice
+.include $ROOT/build/netlist/escal_zq_esd.spice
+.include $ROOT/circuits/escal_out.spice
+.include $ROOT/circuits/escal_pad.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param polarity=1 tedge=2n
+
+* Tester network. A step in series with the uncharged 100 pF drives the
+* same current as a charged capacitor behind a closing switch.
+vhbm hbm 0 pwl(0 0 1n 0 {1n+tedge} {1000*polarity})
+chbm hbm hbmc 100p
+rhbm hbmc pad 1.5k
+vzhbm zhbm 0 pwl(0 0 1n 0 {1n+tedge} {1000*polarity})
+czhbm zhbm zhbmc 100p
+rzhbm zhbmc zq 1.5k
+
+* pad under test, VSS is the reference and VDD floats
+xcpad pad 0 cparasitic c=200f
+xdut pad din oe pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 dout vdd 0 escal_pad
+xtdin din 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
+xtoe oe 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
+xtpu0 pu0 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
+xtpu1 pu1 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
+xtpu2 pu2 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
+xtpu3 pu3 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
+xtpu4 pu4 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
+xtpd0 pd0 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
+xtpd1 pd1 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
+xtpd2 pd2 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
+xtpd3 pd3 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
+xtpd4 pd4 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
+xdload dload dout vdd 0 sg13g2_buf_1
+
+* ZQ pin with its protection and a clamp, same rail wiring estimate as the pad
+xczq zq 0 cparasitic c=200f
+xzqesd zq zqi vddz vssz escal_zq_esd
+rwvddz vddz vddzc 0.2
+rwvssz vssz 0 0.2
+xzclamp vddzc 0 escal_clamp
+xzload zload zqi vddz vssz sg13g2_inv_1
+
+.save v(pad) v(vdd) v(xdut.xrx.rxg) v(zq) v(vddz) v(zqi)
+.save @n.xdut.xout.xpd4_0.xr1.nr1[ibody] @n.xdut.xout.xpu4_0.xr1.nr1[ibody]
+
+.control
+set broken = 0
+set rail_worst = 0
+set gate_worst = 0
+set pad_worst = 0
+set ballast_worst = 0
+set zq_rail_worst = 0
+set zq_gate_worst = 0
+
+foreach pol 1 -1
+  alterparam polarity=$pol
+  reset
+  tran 0.2n 1u
+
+  let tend = time[length(time) - 1]
+  if tend < 0.999u
+    echo "error: transient for polarity $pol stopped early"
+    set broken = 1
+  end
+
+  * peaks of this polarity, -1 marks a measure that failed
+  let rail = abs(v(vdd))
+  let gate = abs(v(xdut.xrx.rxg))
+  let padv = abs(v(pad))
+  let strip_pd = abs(@n.xdut.xout.xpd4_0.xr1.nr1[ibody])
+  let strip_pu = abs(@n.xdut.xout.xpu4_0.xr1.nr1[ibody])
+  let zq_rail = abs(v(vddz))
+  let zq_gate = abs(v(zqi))
+  let rail_pk = -1
+  let gate_pk = -1
+  let pad_pk = -1
+  let pd_pk = -1
+  let pu_pk = -1
+  let zq_rail_pk = -1
+  let zq_gate_pk = -1
+  meas tran rail_pk max rail
+  meas tran gate_pk max gate
+  meas tran pad_pk max padv
+  meas tran pd_pk max strip_pd
+  meas tran pu_pk max strip_pu
+  meas tran zq_rail_pk max zq_rail
+  meas tran zq_gate_pk max zq_gate
+  if rail_pk < 0 | gate_pk < 0 | pad_pk < 0 | pd_pk < 0 | pu_pk < 0 | zq_rail_pk < 0 | zq_gate_pk < 0
+    echo "error: a peak measure failed for polarity $pol"
+    set broken = 1
+  end
+
+  * keep the larger magnitude of both polarities
+  let ballast_pk = 1000 * max(pd_pk, pu_pk)
+  if rail_pk > $rail_worst
+    set rail_worst = "$&rail_pk"
+  end
+  if gate_pk > $gate_worst
+    set gate_worst = "$&gate_pk"
+  end
+  if pad_pk > $pad_worst
+    set pad_worst = "$&pad_pk"
+  end
+  if ballast_pk > $ballast_worst
+    set ballast_worst = "$&ballast_pk"
+  end
+  if zq_rail_pk > $zq_rail_worst
+    set zq_rail_worst = "$&zq_rail_pk"
+  end
+  if zq_gate_pk > $zq_gate_worst
+    set zq_gate_worst = "$&zq_gate_pk"
+  end
+end
+
+if $broken = 0
+  echo "rail_peak_v = $rail_worst"
+  echo "gate_peak_v = $gate_worst"
+  echo "pad_peak_v = $pad_worst"
+  echo "ballast_peak_ma = $ballast_worst"
+  echo "zq_rail_peak_v = $zq_rail_worst"
+  echo "zq_gate_peak_v = $zq_gate_worst"
+end
+.endc
+.end

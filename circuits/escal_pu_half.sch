@@ -1,0 +1,25 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -600 0 1 {name=p1 lab=PAD}
+C {ipin.sym} -200 -570 0 0 {name=p2 lab=G}
+C {iopin.sym} -200 -540 0 1 {name=p3 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.3u w=7.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=G}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=MID}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
+T {three unit fingers} 40 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=0.5e-6 l=4.5e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -30 0 1 {name=l5 lab=PAD}
+C {lab_pin.sym} 300 30 0 1 {name=l6 lab=MID}
+T {one strip a finger} 320 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R2 w=0.5e-6 l=4.5e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -30 0 1 {name=l7 lab=PAD}
+C {lab_pin.sym} 400 30 0 1 {name=l8 lab=MID}
+C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R3 w=0.5e-6 l=4.5e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 -30 0 1 {name=l9 lab=PAD}
+C {lab_pin.sym} 500 30 0 1 {name=l10 lab=MID}

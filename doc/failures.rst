@@ -1,0 +1,41 @@
+Design failures
+===============
+
+Each entry is a failure met while the first circuit was built, with its cause
+and the fix. Figures come from schematic simulations.
+
+Driver finger too weak at slow_hot
+----------------------------------
+
+The first PD finger (NMOS 0.55 um by 0.3 um with one 2.4 kohm strip) needed
+32.3 units at slow_hot, above the 31.5-unit ceiling of the 5-bit code. The
+0.3 um channel slows down more with heat than the ballast does. The finger was
+widened to 0.65 um, which puts the corners at about 16 (fast_cold), 20 (tt)
+and 29 (slow_hot) units.
+
+Floating ballast body in the PU cells
+-------------------------------------
+
+The rppd body pin of the PU unit and replica was first tied to VSS, a net that
+those cells do not have, so each cell got a floating local node and the
+operating point of the replica array failed with a singular matrix. The PU
+strips now take VDD as their body, as they sit next to the PU n-well.
+
+Clamp conducting during the supply ramp
+---------------------------------------
+
+With the plain RC detector and three-inverter driver, a 10 us ramp to 1.32 V
+at fast drew a clamp peak of 1.09 mA, over the 1 mA limit. While VDD is under
+about 0.3 V the inverters cannot resolve, and the last stage leaves the clamp
+gate partly high. A 2 kohm rppd keeper from the clamp gate to VSS holds it low
+in that range and costs about 1 mA during an HBM pulse. The peak dropped to
+0.006 mA (ramp bench, fast, schematic).
+
+Eye swing taken at the wrong instant
+------------------------------------
+
+The first eye measurement took the settled high and low levels around the best
+sampling instant. An RC eye is most open at the end of a bit, so on a real
+waveform the swing came out too small and the height read 220%. The levels are
+now taken over the middle half of the last bit of the longest runs, timed at
+the driver.

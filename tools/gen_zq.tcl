@@ -1,0 +1,62 @@
+#!/usr/bin/env tclsh
+# Types out circuits/escal_zq.spice: the calibration replicas, the comparator
+# input mux and the VREF decoupling.
+# Usage: tclsh tools/gen_zq.tcl > circuits/escal_zq.spice
+
+proc bits {name} { join [lmap bit {0 1 2 3 4} {string cat $name $bit}] }
+
+puts "* escal_zq: calibration replicas and comparator inputs, typed out by tools/gen_zq.tcl"
+puts ".subckt escal_zq ZQ ZQI VREF [bits PDT] [bits PUT]"
+puts "+ [bits PD] CAL_EN SEL_PU INP INN VDD VSS"
+
+puts "\n* select decode"
+puts "xselb SELB SEL_PU VDD VSS sg13g2_inv_1"
+puts "xpuen PUEN CAL_EN SEL_PU VDD VSS sg13g2_and2_1"
+
+# Replica gates come from kit cells on VDD, so a replica finger sees the
+# same gate drive as a driver finger behind the pre-driver
+puts "\n* PD replica at ZQ, trial code"
+foreach bit {0 1 2 3 4} {
+    puts "xgzq$bit GZQ$bit PDT$bit CAL_EN VDD VSS sg13g2_and2_1"
+    for {set finger 0} {$finger < 2 ** $bit} {incr finger} {
+        puts "xzq${bit}_$finger ZQ GZQ$bit VSS escal_pd_rep"
+    }
+}
+
+puts "\n* PU replica over MID, trial code"
+foreach bit {0 1 2 3 4} {
+    puts "xgpu$bit GPU$bit PUT$bit PUEN VDD VSS sg13g2_nand2_1"
+    for {set finger 0} {$finger < 2 ** $bit} {incr finger} {
+        puts "xpu${bit}_$finger MID GPU$bit VDD escal_pu_rep"
+    }
+}
+
+puts "\n* PD replica copy under MID, calibrated code and the half unit"
+foreach bit {0 1 2 3 4} {
+    puts "xgpd$bit GPD$bit PD$bit PUEN VDD VSS sg13g2_and2_1"
+    for {set finger 0} {$finger < 2 ** $bit} {incr finger} {
+        puts "xpd${bit}_$finger MID GPD$bit VSS escal_pd_rep"
+    }
+}
+puts "xpdh MID PUEN VSS escal_pd_rep_half"
+
+puts {
+* VREF decoupling: 2 pF takes up kickback within half a cycle
+xcref VREF VSS cap_cmim w=36u l=36u m=1
+
+* mux, ZQI or MID onto INP
+xtzn ZQI SELB INP VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xtzp ZQI SEL_PU INP VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xtmn MID SEL_PU INP VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xtmp MID SELB INP VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+
+* INN gets an on and an off gate like INP, so kickback and load match
+xtrn VREF VDD INN VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xtrp VREF VSS INN VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xtdn VREF VSS INN VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xtdp VREF VDD INN VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+
+* estimated wire loads
+xwzq ZQ VSS cparasitic c=100f
+xwmid MID VSS cparasitic c=100f
+.ends escal_zq}

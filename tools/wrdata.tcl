@@ -1,0 +1,75 @@
+# Reader for ngspice wrdata files
+
+proc is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# wrdata with wr_singlescale and wr_vecnames: one header line of names, then rows
+proc read_wrdata {path wanted} {
+    if {![file isfile $path]} {
+        error "no file '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines [split $text \n]
+    set lineNumber 0
+    set names {}
+    foreach line $lines {
+        incr lineNumber
+        if {[string trim $line] ne ""} {
+            set names [string tolower [regexp -all -inline {\S+} $line]]
+            break
+        }
+    }
+    if {[llength $names] == 0} {
+        error "'$path' is empty"
+    }
+    if {[lindex $names 0] ne "time"} {
+        error "'$path' does not start with a time column"
+    }
+
+    set wanted [lsort -unique [string tolower [concat time $wanted]]]
+    set columns {}
+    foreach name $wanted {
+        set found [lsearch -all -exact $names $name]
+        if {[llength $found] != 1} {
+            error "'$path' has [expr {[llength $found] ? {more than one} : {no}}] column '$name'"
+        }
+        lappend columns [lindex $found 0]
+    }
+
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set rowPattern "^\\s*${number}(?:\\s+${number})*\\s*\$"
+    set data [dict create]
+    set previous -Inf
+    foreach line [lrange $lines $lineNumber end] {
+        incr lineNumber
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp $rowPattern $line]} {
+            foreach field [regexp -all -inline {\S+} $line] {
+                if {![is_number $field]} {
+                    error "'$path' line $lineNumber: '$field' is not a number"
+                }
+            }
+        }
+        if {[llength $line] != [llength $names]} {
+            error "'$path' line $lineNumber has [llength $line] fields, not [llength $names]"
+        }
+        set time [lindex $line 0]
+        if {$time < $previous} {
+            error "'$path' line $lineNumber: time runs backwards"
+        }
+        set previous $time
+        foreach name $wanted column $columns {
+            dict lappend data $name [scan [lindex $line $column] %g]
+        }
+    }
+    if {![dict exists $data time] || [llength [dict get $data time]] < 2} {
+        error "'$path' holds fewer than two rows"
+    }
+    return $data
+}
