@@ -19,7 +19,7 @@ ESCAL calibration at one corner: search, then pad impedance at VDD/2
 .include $ROOT/benches/escal_ctrl_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param rzq=240 tclk=10n trst=42n toe=400n tdin=460n tedge=100p
+.param rzq=240 tclk=10n trst=22n toe=330n tdin=370n tedge=100p
 
 * supply
 vsup vsup 0 {vdd}
@@ -60,19 +60,19 @@ xdut pad zq din oe dout vref clk rst_n done vdd vss escal
 + v(xdut.pd0) v(xdut.pd1) v(xdut.pd2) v(xdut.pd3) v(xdut.pd4)
 
 .control
-tran 20p 500n
+tran 20p 402n
 let reset_level = v(rst_n) - v(vdd) / 2
 let done_level = v(done) - v(vdd) / 2
-meas tran supply avg v(vdd) from=300n to=400n
+meas tran supply avg v(vdd) from=300n to=330n
 meas tran trelease when reset_level=0 rise=1
 meas tran tdone when done_level=0 rise=1
-let done_cycles = ceil((tdone - trelease) / 10n)
+let done_cycles = ceil((tdone - trelease) / 10e-9)
 foreach bit 0 1 2 3 4
-  meas tran pu$bit find v(xdut.pu$bit) at=490n
-  meas tran pd$bit find v(xdut.pd$bit) at=490n
+  meas tran pu$bit find v(xdut.pu$bit) at=395n
+  meas tran pd$bit find v(xdut.pd$bit) at=395n
 end
-let pu_code = (pu0 > supply/2) + 2*(pu1 > supply/2) + 4*(pu2 > supply/2) + 8*(pu3 > supply/2) + 16*(pu4 > supply/2)
-let pd_code = (pd0 > supply/2) + 2*(pd1 > supply/2) + 4*(pd2 > supply/2) + 8*(pd3 > supply/2) + 16*(pd4 > supply/2)
+let pu_code = (pu0 gt supply/2) + 2*(pu1 gt supply/2) + 4*(pu2 gt supply/2) + 8*(pu3 gt supply/2) + 16*(pu4 gt supply/2)
+let pd_code = (pd0 gt supply/2) + 2*(pd1 gt supply/2) + 4*(pd2 gt supply/2) + 8*(pd3 gt supply/2) + 16*(pd4 gt supply/2)
 print done_cycles pu_code pd_code
 set wr_singlescale
 set wr_vecnames

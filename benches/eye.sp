@@ -74,7 +74,11 @@ xdut pad zq din oe dout vref clk rst_n done vdd vss escal
 + v(xdut.pd0) v(xdut.pd1) v(xdut.pd2) v(xdut.pd3) v(xdut.pd4)
 
 .control
-tran 10p 710n
+* The bridges would cut trtol to 1 for the whole circuit, and the run would
+* take almost twice as long. ngspice also takes the print step as its largest
+* step, so it is 100 ps and the edges are left to truncation error control.
+set xtrtol=7
+tran 100p 710n
 
 let tend = time[length(time) - 1]
 let done_level = v(done) - v(vdd) / 2

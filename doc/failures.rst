@@ -39,3 +39,16 @@ sampling instant. An RC eye is most open at the end of a bit, so on a real
 waveform the swing came out too small and the height read 220%. The levels are
 now taken over the middle half of the last bit of the longest runs, timed at
 the driver.
+
+Comparator kickback moved the PD code
+-------------------------------------
+
+In the first whole calibration at tt the PD search ended at code 18, one below
+the static answer (ZQ sits 10 mV above VREF at code 19), and the pull-down
+came out at 42.5 ohm. The StrongARM input pair takes about 150 fC on each
+clock edge. INP reached ZQ through the 500 ohm protection strip and a
+transmission gate, while INN reached VREF through a gate alone, so the same
+charge made unequal dips at the decision. Every path into the comparator now
+has an equal 500 ohm strip and both inputs carry 1 pF of cap_cmim. The search
+then ended at code 19 and the pull-down at 40.3 ohm (calibration bench, tt,
+schematic).

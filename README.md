@@ -1,0 +1,44 @@
+# ESCAL
+
+ESCAL is a 1.2 V bidirectional I/O pad for a processor's memory interface on the
+IHP SG13G2 PDK. At start-up its pull-up and pull-down drivers calibrate
+themselves to 40 ohm against an external 240 ohm resistor on the ZQ pin, and
+the pad then runs at 800 Mb/s. It carries full ESD protection: primary diodes
+to both rails on PAD and ZQ, an RC-triggered power clamp, and a 500 ohm input
+resistor with secondary diodes in front of the receiver. Every analog block is
+drawn at transistor level from sg13_lv MOS, rppd and cap_cmim.
+
+```
+            DIN OE                                         VDD
+             |  |                                           |
+  PU[4:0] -->+--+-- escal_predrv --PUG[5:0]--> escal_out ---+-- PAD
+  PD[4:0] -->                    --PDG[5:0]-->  31.5 PU + 31.5 PD units, each with
+                                                its rppd ballast; primary diodes
+                    DOUT <-- escal_rx <-- 500 ohm <---------+
+  escal_clamp: RC detector, inverters, wide NMOS from VDD to VSS
+
+  ZQ --+-- escal_zq_esd -- escal_zq: PD replica at ZQ (trial code)    240 ohm ZQ to VDD
+       |                  PU replica over a PD replica copy -> MID
+       +--- mux (SEL_PU) ---> escal_cmp (StrongARM, SR latch) <--- VREF (VDD/2)
+                                   | CMP_HI       ^ CLK 100 MHz, gated by CAL_EN
+  escal_ctrl: power-up, SAR on PD, then SAR on PU -> PU[4:0], PD[4:0], DONE
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with its
+Icarus co-simulation library, xschem, Icarus Verilog, tclsh with tcllib, and
+`signoff`, the sign-off command installed on this machine.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the netlists and the controller, then runs the calibration at the typical corner and prints the codes and impedances |
+| `make test` | runs the tcltest checks of the measurement scripts and `signoff run` on every configuration in `signoff/` |
+
+`signoff run` ends with one verdict line. Only `SIGNOFF PASS` on its last line
+is signed off. `SIGNOFF OPEN` means that everything that failed is still listed
+in `signoff/pending`, which CI prints.
