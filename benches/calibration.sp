@@ -60,7 +60,9 @@ xdut pad zq din oe dout vref clk rst_n done vdd vss escal
 + v(xdut.pd0) v(xdut.pd1) v(xdut.pd2) v(xdut.pd3) v(xdut.pd4)
 
 .control
-tran 20p 402n
+* The bridges would cut trtol to 1 for the whole circuit and double the run time
+set xtrtol=7
+tran 100p 402n
 let reset_level = v(rst_n) - v(vdd) / 2
 let done_level = v(done) - v(vdd) / 2
 meas tran supply avg v(vdd) from=300n to=330n

@@ -52,3 +52,14 @@ charge made unequal dips at the decision. Every path into the comparator now
 has an equal 500 ohm strip and both inputs carry 1 pF of cap_cmim. The search
 then ended at code 19 and the pull-down at 40.3 ohm (calibration bench, tt,
 schematic).
+
+Comparator input too slow at slow
+---------------------------------
+
+With 2 um and 4 um mux gates and 1 pF on each comparator input, the slow
+corner calibrated the pull-up to code 28 (33.1 ohm) where the static answer is
+23. At 1.08 V and 0 C a gate passing VDD/2 has only 0.54 V of drive and
+measured 22.6 kohm, so INP needed about 40 ns to follow a code change that the
+comparator judged 10 ns later. The gates are now ten times wider (2.3 kohm at
+slow), the 1 pF input capacitors are gone, and MID carries 2 pF like ZQ and
+VREF, so the kickback stays alike on both inputs.

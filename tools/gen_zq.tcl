@@ -45,23 +45,24 @@ puts {
 xcref VREF VSS cap_cmim w=36u l=36u m=1
 
 * mux, ZQI or MID onto INP
-* Every path to the comparator has the same 500 ohm strip as the ZQ
-* protection, and both inputs carry 1 pF, so the input pair's kickback is
-* alike on INP and INN and in both searches.
+* At slow the gates pass VDD/2 with only 0.54 V of drive, so they are wide:
+* 2.3 kohm into the comparator's 0.9 pF settles within a third of a cycle.
+* Every path has the same 500 ohm strip as the ZQ protection, and MID gets
+* the 2 pF that ZQ and VREF have, so the input pair's kickback is alike on
+* INP and INN and in both searches.
 xrmid MID MIDR VSS rppd w=2e-6 l=3.8e-6 m=1 b=0
-xtzn ZQI SELB INP VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xtzp ZQI SEL_PU INP VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xtmn MIDR SEL_PU INP VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xtmp MIDR SELB INP VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xcinp INP VSS cap_cmim w=26u l=26u m=1
+xcmid MID VSS cap_cmim w=36u l=36u m=1
+xtzn ZQI SELB INP VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xtzp ZQI SEL_PU INP VDD sg13_lv_pmos w=40u l=0.13u ng=8 m=1
+xtmn MIDR SEL_PU INP VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xtmp MIDR SELB INP VDD sg13_lv_pmos w=40u l=0.13u ng=8 m=1
 
 * INN, an on gate and an off one like INP
 xrref VREF VREFR VSS rppd w=2e-6 l=3.8e-6 m=1 b=0
-xtrn VREFR VDD INN VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xtrp VREFR VSS INN VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xtdn VREFR VSS INN VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xtdp VREFR VDD INN VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xcinn INN VSS cap_cmim w=26u l=26u m=1
+xtrn VREFR VDD INN VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xtrp VREFR VSS INN VDD sg13_lv_pmos w=40u l=0.13u ng=8 m=1
+xtdn VREFR VSS INN VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xtdp VREFR VDD INN VDD sg13_lv_pmos w=40u l=0.13u ng=8 m=1
 
 * estimated wire loads
 xwzq ZQ VSS cparasitic c=100f
