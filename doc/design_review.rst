@@ -91,5 +91,6 @@ is, what was changed, and the run that covers it. Runs are named by their bench
      - ``escal_zq_esd`` puts primary diodes to both rails on ZQ, a series rppd
        and secondary diodes before the mux. Its capacitance is in the
        calibration bench.
-     - hbm bench on ZQ (rows ``hbm_zq_rail`` and ``hbm_zq_gate``);
-       calibration bench
+     - hbm bench on ZQ (rows ``hbm_zq_rail`` and ``hbm_zq_gate``), which
+       leaves out the replica drains because they only add a path in
+       parallel with the primary diodes; calibration bench

@@ -29,37 +29,6 @@ proc sample {times values time} {
     expr {$leftValue + ($rightValue - $leftValue) * ($time - $left) / ($right - $left)}
 }
 
-# trapezoid average with the window ends interpolated
-proc window_mean {times values start stop} {
-    set first [lindex $times 0]
-    set last [lindex $times end]
-    if {$start < $first || $stop > $last} {
-        error "window $start to $stop lies outside the data ($first to $last)"
-    }
-    set area 0.0
-    set count [llength $times]
-    set begin [expr {max(1, [lsearch -sorted -real -bisect $times $start])}]
-    for {set index $begin} {$index < $count} {incr index} {
-        set left [lindex $times [expr {$index - 1}]]
-        set right [lindex $times $index]
-        if {$left >= $stop} {
-            break
-        }
-        if {$right <= $start || $right == $left} {
-            continue
-        }
-        set leftValue [lindex $values [expr {$index - 1}]]
-        set rightValue [lindex $values $index]
-        set slope [expr {($rightValue - $leftValue) / ($right - $left)}]
-        set from [expr {max($left, $start)}]
-        set to [expr {min($right, $stop)}]
-        set fromValue [expr {$leftValue + $slope * ($from - $left)}]
-        set toValue [expr {$leftValue + $slope * ($to - $left)}]
-        set area [expr {$area + 0.5 * ($fromValue + $toValue) * ($to - $from)}]
-    }
-    return [expr {$area / ($stop - $start)}]
-}
-
 # last bit of the first longest run of one value
 proc run_end {bits skip value} {
     set bestLength 0

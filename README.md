@@ -26,7 +26,35 @@ drawn at transistor level from sg13_lv MOS, rppd and cap_cmim.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematics (xschem leaf cells and the SPICE
+levels above, with estimated wire loads), simulated with
+`signoff sim signoff/escal.toml BENCH --corner CORNER` on the current tree.
+No layout has been drawn yet, so no figure is from an extracted netlist.
+
+| Row | Limit | tt | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| calibrated pull-up (ohm) | 36 to 44 | 39.06 | 41.84 | 39.25 | 40.94 | 37.87 |
+| calibrated pull-down (ohm) | 36 to 44 | 40.33 | 41.44 | 40.34 | 41.00 | 39.54 |
+| PU / PD code chosen | | 20 / 19 | 22 / 22 | 18 / 19 | 25 / 27 | 17 / 16 |
+| cycles from reset release to done | at most 40 | 28 | 28 | 28 | 28 | 28 |
+EYE_ROWS
+| HBM, rail peak (V) | at most 3.0 | 1.39 | | | | |
+| HBM, receiver gate peak (V) | at most 3.8 | 2.26 | | | | |
+| HBM on ZQ, rail peak (V) | at most 3.0 | 1.46 | | | | |
+| HBM on ZQ, comparator input peak (V) | at most 3.8 | 2.36 | | | | |
+| ramp, clamp current peak (mA) | at most 1 | | | 0.0057 | | |
+| leakage, tri-stated (uA) | at most 50 (stretch 5) | | | 9.15 | | |
+MISMATCH_ROW
+
+The calibration bench runs the search on the whole IP and then holds PAD at
+VDD/2 through a 0.5 ohm source while the pad drives high and then low.
+The HBM rows give the larger magnitude of the +1 kV and -1 kV pulses. On PAD
+the worst ballast strip carries 0.15 mA at tt, because the primary diodes take
+the pulse. Figures of the rows not met yet are listed in `signoff/pending`.
+
+### Run times
+
+TIMES
 
 ## Commands
 
