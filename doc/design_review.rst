@@ -37,7 +37,9 @@ is, what was changed, and the run that covers it. Runs are named by their bench
      - During a 10 us supply ramp at fast the clamp gate is driven high while
        VDD is still low, and the clamp conducts in subthreshold.
      - serious
-     - The ramp bench was run first at fast, before the clamp was settled.
+     - The ramp bench was run first at fast and gave 1.09 mA, so a 2 kohm
+       rppd keeper now holds the clamp gate low while VDD is under about
+       0.3 V (0.006 mA after the fix).
      - ramp bench at fast
    * - 4
      - A flat deck of 378 driver fingers and a long eye run do not fit CI on

@@ -28,8 +28,7 @@ drawn at transistor level from sg13_lv MOS, rppd and cap_cmim.
 
 The figures below come from the schematics (xschem leaf cells and the SPICE
 levels above, with estimated wire loads), simulated by
-`signoff run signoff/escal.toml` on the current tree (the HBM rows by
-`signoff sim signoff/escal.toml hbm --corner tt`, see below).
+`signoff run signoff/escal.toml` on the current tree.
 No layout has been drawn yet, so no figure is from an extracted netlist.
 
 | Row | Limit | tt | slow | fast | slow_hot | fast_cold |
@@ -42,20 +41,21 @@ No layout has been drawn yet, so no figure is from an extracted netlist.
 | eye height at 1.2 Gb/s (% of swing) | stretch, at least 50 | 99.79 | 98.49 | 99.88 | 98.46 | 99.93 |
 | receive errors at 800 Mb/s (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
 | VDD current at 800 Mb/s (mA) | at most 20 | 4.37 | | | | |
-| HBM, rail peak (V) | at most 3.0 | 1.39 | | | | |
-| HBM, receiver gate peak (V) | at most 3.8 | 2.26 | | | | |
-| HBM on ZQ, rail peak (V) | at most 3.0 | 1.46 | | | | |
-| HBM on ZQ, comparator input peak (V) | at most 3.8 | 2.36 | | | | |
+| HBM, rail peak (V) | at most 3.0 | 1.39 | 1.54 | 1.27 | 1.54 | 1.26 |
+| HBM, receiver gate peak (V) | at most 3.8 | 2.26 | 2.39 | 2.12 | 2.39 | 2.16 |
+| HBM on ZQ, rail peak (V) | at most 3.0 | 1.46 | 1.58 | 1.41 | 1.68 | 1.35 |
+| HBM on ZQ, comparator input peak (V) | at most 3.8 | 2.36 | 2.49 | 2.23 | 2.50 | 2.25 |
 | ramp, clamp current peak (mA) | at most 1 | | | 0.0057 | | |
 | leakage, tri-stated (uA) | at most 50 (stretch 5) | | | 9.15 | | |
 | mismatch run, samples in window | at least 19 of 20 | | 20 of 20 | | | |
+| controller outputs unknown after reset (Icarus) | 0 | 0 | | | | |
 
 The calibration bench runs the search on the whole IP and then holds PAD at
 VDD/2 through a 0.5 ohm source while the pad drives high and then low.
-The HBM rows give the larger magnitude of the +1 kV and -1 kV pulses. They
-stand in `signoff/pending` because the unpowered deck has no supply and the
-locked rows carry no reason that says so; the figures above come from the
-single-corner run. On PAD
+The HBM rows give the larger magnitude of the +1 kV and -1 kV pulses. The PAD
+rows stand in `signoff/pending`, because the unpowered deck has no supply and
+the locked rows carry no reason that says so. Their figures above are printed
+by the same hbm runs that judge the ZQ rows. On PAD
 the worst ballast strip carries 0.15 mA at tt, because the primary diodes take
 the pulse. Figures of the rows not met yet are listed in `signoff/pending`.
 
@@ -68,7 +68,7 @@ Single runs on one thread, with other runs sharing the machine:
 | calibration bench, tt (`make`) | 3.5 min |
 | eye bench, slow | 7.2 min |
 | whole `signoff run`, 8 cores | 17 min |
-| CI (`.ci/run` on a fresh clone, 8 cores) | CI_TIME |
+| CI (`.ci/run` on a fresh clone, 8 cores) | 16.8 min |
 
 The eye bench is the longest single run, so its time limit in
 `signoff/escal.toml` is 15 minutes, about twice the timed run.
