@@ -87,3 +87,22 @@ Icarus co-simulation library, xschem, Icarus Verilog, tclsh with tcllib, and
 `signoff run` ends with one verdict line. Only `SIGNOFF PASS` on its last line
 is signed off. `SIGNOFF OPEN` means that everything that failed is still listed
 in `signoff/pending`, which CI prints.
+
+## Sources
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one block a file: xschem leaf cells (`.sch`) and the SPICE levels above (`.spice`) |
+| `rtl/` | the calibration controller and its co-simulation wrapper |
+| `benches/` | ngspice decks, the d_cosim wrapper subcircuit and the controller's reset test |
+| `tools/` | measurement scripts (impedance, eye, PRBS7) and the scripts that type out regular circuits |
+| `tests/` | tcltest checks of the measurement scripts |
+| `signoff/` | the locked limits, the project's configuration and the list of open items |
+| `doc/` | design review and design failures |
+
+Some circuit files are typed out by a script, which is committed beside
+them: `escal_out.spice` (`tools/gen_out.tcl`), `escal_zq.spice`
+(`tools/gen_zq.tcl`), the driver, replica and pre-driver schematics
+(`tools/gen_leaf.tcl`) and `escal_cmp.sch` (`tools/gen_cmp.py`). The
+Makefile regenerates the two SPICE levels. The clamp schematic was typed out
+once by a script that is not kept, and is edited as a schematic since.
