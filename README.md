@@ -68,7 +68,7 @@ Single runs on one thread, with other runs sharing the machine:
 | calibration bench, tt (`make`) | 3.5 min |
 | eye bench, slow | 7.2 min |
 | whole `signoff run`, 8 cores | 17 min |
-| CI (`.ci/run` on a fresh clone, 8 cores) | 16.8 min |
+| CI (`.ci/run` on a fresh clone, 8 cores) | 21 min |
 
 The eye bench is the longest single run, so its time limit in
 `signoff/escal.toml` is 15 minutes, about twice the timed run.
