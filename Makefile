@@ -11,7 +11,7 @@ STIMULI := build/stim/prbs7_800.spice build/stim/prbs7_1200.spice
 COSIM := build/rtl/escal_ctrl_cosim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists generated rtl stimuli layout pex layout-picture layout-rules calibrate test clean
+.PHONY: all netlists generated rtl stimuli layout pex layout-picture layout-rules calibrate test flow clean
 .DELETE_ON_ERROR:
 
 all: calibrate
@@ -93,6 +93,10 @@ test: build
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || exit 1; \
 	done
+
+# Stock OpenROAD flow on the controller, outside make build
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,7 @@
+# Timing repair on the built tree
+# The SDC is read again so that the port delays follow the tree's mean arrival.
+set ::clock_tree_built 1
+source $::env(ESCAL_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose

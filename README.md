@@ -115,12 +115,14 @@ run: 30 minutes for the eye bench, 12 for calibration, 10 for hbm.
 The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with its
 Icarus co-simulation library, xschem, Icarus Verilog, Magic, Python with
 KLayout's module (`PYTHON_EXE`, else `python3`), tclsh with tcllib, and
-`signoff`, the sign-off command installed on this machine.
+`signoff`, the sign-off command installed on this machine. `make flow` also
+needs OpenROAD, Yosys and the OpenROAD flow scripts under `FLOW_HOME`.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists, the controller and the output stage's layout and extraction, then runs the calibration at the typical corner and prints the codes and impedances |
 | `make test` | runs the tcltest checks of the measurement scripts, `make layout-rules` and `signoff run` on every configuration in `signoff/` |
+| `make flow` | runs the kit's stock OpenROAD flow (ORFS under `FLOW_HOME`) on the controller into `build/flow/` and prints its slack at the slow and fast corners, route violations and cell area (the bench `flow` of `signoff run`) |
 | `make crossings`, `make ratio`, `make noise` | the corner studies of `doc/corners.rst`, outside CI |
 
 `signoff run` ends with one verdict line. Only `SIGNOFF PASS` on its last line
@@ -133,6 +135,7 @@ in `signoff/pending`, which CI prints.
 |---|---|
 | `circuits/` | one block a file: xschem leaf cells (`.sch`) and the SPICE levels above (`.spice`) |
 | `rtl/` | the calibration controller and its co-simulation wrapper |
+| `flow/` | the controller's ORFS configuration, its SDC, the flow's hooks and `run.sh` |
 | `benches/` | ngspice decks, the d_cosim wrapper subcircuit and the controller's reset test |
 | `layout/` | the Magic script that draws escal_out, our extraction, and the KLayout scripts for the EXTBlock layer and the picture |
 | `tools/` | measurement scripts (impedance, eye, PRBS7, layout rules) and the scripts that type out regular circuits |
