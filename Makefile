@@ -118,3 +118,26 @@ ratio: build
 noise: build
 	signoff sim $(CROSSINGS_CONFIG) cmp_noise --corner $(LOCKED_CORNERS),$(CROSSINGS) \
 	    --samples 0 -j 1 --out build/noise
+
+# Datasheet plots from fresh runs, by hand outside CI like the crossings. The
+# calibrated codes reach the zcurve deck through build/plots/codes.spice.
+PLOTS_CONFIG := corners/escal_plots.toml
+PLOTS_PYTHON ?= python3
+PLOTS_JOBS ?= 2
+PLOTS_CALIBRATION_LOG := build/plots/tt/spec/calibration/tt/run.log
+
+.PHONY: plots
+
+plots: build layout-picture
+	@$(PLOTS_PYTHON) -c 'import matplotlib' 2>/dev/null || { \
+	    echo "make plots: $(PLOTS_PYTHON) cannot import matplotlib; install it with" \
+	        "'$(PLOTS_PYTHON) -m pip install --user matplotlib'" >&2; exit 1; }
+	signoff sim $(PLOTS_CONFIG) calibration eye hbm --corner tt --samples 0 -j $(PLOTS_JOBS) --out build/plots/tt
+	signoff sim $(PLOTS_CONFIG) zcode --corner tt,slow,fast --samples 0 -j $(PLOTS_JOBS) --out build/plots/zcode
+	awk '$$1 == "pu_code" && $$2 == "=" {pu = $$3} $$1 == "pd_code" && $$2 == "=" {pd = $$3} \
+	    END {if (pu == "" || pd == "") exit 1; \
+	    printf "* calibrated codes at tt, written by make plots from %s\n.param pu_code=%d pd_code=%d\n", \
+	    FILENAME, pu, pd}' $(PLOTS_CALIBRATION_LOG) > build/plots/codes.spice.new
+	mv build/plots/codes.spice.new build/plots/codes.spice
+	signoff sim $(PLOTS_CONFIG) zcurve --corner tt --samples 0 --out build/plots/zcurve
+	$(PLOTS_PYTHON) doc/plots.py build/plots doc/plots

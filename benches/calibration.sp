@@ -58,6 +58,8 @@ xdut pad zq din oe dout vref clk rst_n done vdd vss escal
 .save v(pad) v(vdd) v(vss) i(vpad) v(rst_n) v(done) v(zq) v(xdut.inp) v(xdut.inn) v(xdut.cmp_hi)
 + v(xdut.pu0) v(xdut.pu1) v(xdut.pu2) v(xdut.pu3) v(xdut.pu4)
 + v(xdut.pd0) v(xdut.pd1) v(xdut.pd2) v(xdut.pd3) v(xdut.pd4)
++ v(xdut.put0) v(xdut.put1) v(xdut.put2) v(xdut.put3) v(xdut.put4)
++ v(xdut.pdt0) v(xdut.pdt1) v(xdut.pdt2) v(xdut.pdt3) v(xdut.pdt4)
 
 .control
 * The bridges would cut trtol to 1 for the whole circuit and double the run time
@@ -79,5 +81,9 @@ print done_cycles pu_code pd_code
 set wr_singlescale
 set wr_vecnames
 wrdata calibration.dat v(pad) v(vdd) v(vss) i(vpad)
++ v(xdut.pu0) v(xdut.pu1) v(xdut.pu2) v(xdut.pu3) v(xdut.pu4)
++ v(xdut.pd0) v(xdut.pd1) v(xdut.pd2) v(xdut.pd3) v(xdut.pd4)
++ v(xdut.put0) v(xdut.put1) v(xdut.put2) v(xdut.put3) v(xdut.put4)
++ v(xdut.pdt0) v(xdut.pdt1) v(xdut.pdt2) v(xdut.pdt3) v(xdut.pdt4)
 .endc
 .end

@@ -69,6 +69,13 @@ foreach pol 1 -1
     set broken = 1
   end
 
+  * PAD, rail and receiver gate of the positive pulse
+  if $pol = 1
+    set wr_singlescale
+    set wr_vecnames
+    wrdata hbm_pad.dat v(pad) v(vdd) v(xdut.xrx.rxg)
+  end
+
   * peaks of this polarity, -1 marks a measure that failed
   let rail = abs(v(vdd))
   let gate = abs(v(xdut.xrx.rxg))
