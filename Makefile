@@ -145,3 +145,14 @@ plots: build layout-picture
 	mv build/plots/codes.spice.new build/plots/codes.spice
 	signoff sim $(PLOTS_CONFIG) zcurve --corner tt --samples 0 --out build/plots/zcurve
 	$(PLOTS_PYTHON) doc/plots.py build/plots doc/plots
+
+# Model bench at every corner: records whether the model's codes equal the
+# transistors' and keeps each corner's parameters for the controller's bench
+MODEL_JOBS ?= 5
+MODEL_COMMAND := signoff sim signoff/escal.toml model --corner $(LOCKED_CORNERS) --samples 0 -j $(MODEL_JOBS) --out build/model
+
+.PHONY: model-codes
+
+model-codes: build
+	$(MODEL_COMMAND)
+	tclsh model/record.tcl build/model/spec/model model/params model/codes.txt "$(MODEL_COMMAND)"
