@@ -133,7 +133,7 @@ in `signoff/pending`, which CI prints.
 |---|---|
 | `circuits/` | one block a file: xschem leaf cells (`.sch`) and the SPICE levels above (`.spice`) |
 | `rtl/` | the calibration controller and its co-simulation wrapper |
-| `benches/` | ngspice decks, the d_cosim wrapper subcircuit and the controller's reset test |
+| `benches/` | ngspice decks, the d_cosim wrapper subcircuit, the controller's reset test and its self-checking bench around the model |
 | `layout/` | the Magic script that draws escal_out, our extraction, and the KLayout scripts for the EXTBlock layer and the picture |
 | `tools/` | measurement scripts (impedance, eye, PRBS7, layout rules) and the scripts that type out regular circuits |
 | `tests/` | tcltest checks of the measurement scripts, their cases, and the planted faults |
