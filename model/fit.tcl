@@ -75,7 +75,10 @@ proc crossing {times values level direction after} {
             set crossed [expr {$leftValue > $level && $rightValue <= $level}]
         }
         if {$crossed} {
-            return [expr {$left + ($right - $left) * ($level - $leftValue) / ($rightValue - $leftValue)}]
+            set t [expr {$left + ($right - $left) * ($level - $leftValue) / ($rightValue - $leftValue)}]
+            if {$t > $after} {
+                return $t
+            }
         }
     }
     error "no $direction through $level after $after"

@@ -1,0 +1,185 @@
+# model/fit.tcl and the model's equations
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model fit.tcl]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] escal-model-[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# Legs
+set byCode [dict create 0 0.5e-3 1 1.5e-3 2 2.5e-3 4 4.5e-3 8 8.5e-3 16 16.5e-3]
+
+test legs-1 {each single-bit code adds its leg to the half unit} -body {
+    set legs [legs_from_codes $byCode]
+    list [near [dict get $legs half] 0.5e-3 1e-12] [near [dict get $legs 0] 1e-3 1e-12] [near [dict get $legs 4] 16e-3 1e-12]
+} -result {1 1 1}
+
+test legs-2 {code conductance sums the legs it turns on} -body {
+    set legs [legs_from_codes $byCode]
+    list [near [code_conductance $legs 0] 0.5e-3 1e-12] [near [code_conductance $legs 19] 19.5e-3 1e-12]
+} -result {1 1}
+
+test legs-3 {a missing code fails} -body {
+    legs_from_codes [dict remove $byCode 8]
+} -returnCodes error -result {no conductance at code 8}
+
+test legs-4 {a leg that adds nothing fails} -body {
+    legs_from_codes [dict replace $byCode 2 0.5e-3]
+} -returnCodes error -result {leg 1 adds no conductance}
+
+test legs-5 {a garbled conductance fails} -body {
+    legs_from_codes [dict replace $byCode 4 abc]
+} -returnCodes error -match glob -result *
+
+# Crossings on a ramp from 0 V at 1 ns to 1 V at 2 ns, back to 0 V at 3 ns
+set times {0 1e-9 2e-9 3e-9}
+set ramp {0 0 1 0}
+
+test crossing-1 {rising and falling crossings are interpolated} -body {
+    list [near [crossing $times $ramp 0.25 rise 0] 1.25e-9 1e-15] [near [crossing $times $ramp 0.25 fall 0] 2.75e-9 1e-15]
+} -result {1 1}
+
+test crossing-2 {a crossing before the start time is skipped} -body {
+    crossing $times $ramp 0.5 rise 1.6e-9
+} -returnCodes error -result {no rise through 0.5 after 1.6e-9}
+
+test crossing-3 {an unknown direction fails} -body {
+    crossing $times $ramp 0.5 up 0
+} -returnCodes error -result {direction 'up' is neither rise nor fall}
+
+test sample-1 {sample interpolates and refuses times outside the data} -body {
+    list [near [sample $times $ramp 1.5e-9] 0.5 1e-12] [catch {sample $times $ramp 4e-9}]
+} -result {1 1}
+
+# Trip point of a reference stepped upward
+test trip-1 {the trip lies between the last high and the first low decision} -body {
+    trip_point {1e-3 2e-3 3e-3 4e-3} {1 1 0 0}
+} -result 0.0025
+
+test trip-2 {decisions in the other order (low first) fail} -body {
+    trip_point {1e-3 2e-3 3e-3 4e-3} {0 0 1 1}
+} -returnCodes error -result {every decision is low: the trip lies below the steps}
+
+test trip-3 {every decision high fails} -body {
+    trip_point {1e-3 2e-3 3e-3} {1 1 1}
+} -returnCodes error -result {every decision is high: the trip lies above the steps}
+
+test trip-4 {decisions that flip back fail} -body {
+    trip_point {1e-3 2e-3 3e-3 4e-3} {1 0 1 0}
+} -returnCodes error -result {decisions are not monotonic}
+
+test trip-5 {a garbled decision fails} -body {
+    trip_point {1e-3 2e-3 3e-3} {1 x 0}
+} -returnCodes error -result {reference '2e-3' or decision 'x' is garbled}
+
+test trip-6 {references that do not rise fail} -body {
+    trip_point {3e-3 2e-3 1e-3} {1 0 0}
+} -returnCodes error -result {references do not rise}
+
+# Edges: DIN crosses VDD/2 at 1 ns, the gate at 1.3 ns, and the pad starts
+# at 1.4 ns toward its new level with a 100 ps time constant
+proc edge_data {direction} {
+    set times {}
+    set din {}
+    set gate {}
+    set pad {}
+    for {set step 0} {$step <= 10000} {incr step} {
+        set t [expr {$step * 1e-12}]
+        lappend times $t
+        set up [expr {$t >= 1e-9 ? 1.2 : 0.0}]
+        set gateHigh [expr {$t >= 1.3e-9 ? 0.0 : 1.2}]
+        set moved [expr {$t <= 1.4e-9 ? 0.0 : 1.0 - exp(-($t - 1.4e-9) / 100e-12)}]
+        if {$direction eq "rise"} {
+            lappend din $up
+            lappend gate $gateHigh
+            lappend pad [expr {0.3 + 0.6 * $moved}]
+        } else {
+            lappend din [expr {1.2 - $up}]
+            lappend gate [expr {1.2 - $gateHigh}]
+            lappend pad [expr {0.9 - 0.6 * $moved}]
+        }
+    }
+    return [list $times $din $gate $pad]
+}
+
+test edge-1 {a rising edge gives its time constant, gate delay and pre-driver delay} -body {
+    lassign [edge_data rise] times din gate pad
+    set fit [edge_fit $times $din $gate $pad 1.2 0.5e-9 9e-9 rise]
+    list [near [dict get $fit tau] 100e-12 1e-12] [near [dict get $fit gate] 0.3e-9 2e-12] \
+        [near [dict get $fit pre] 0.4e-9 2e-12] [near [dict get $fit delay] [expr {0.4e-9 + 100e-12 * log(2)}] 2e-12]
+} -result {1 1 1 1}
+
+test edge-2 {a falling edge gives the same figures} -body {
+    lassign [edge_data fall] times din gate pad
+    set fit [edge_fit $times $din $gate $pad 1.2 0.5e-9 9e-9 fall]
+    list [near [dict get $fit tau] 100e-12 1e-12] [near [dict get $fit pre] 0.4e-9 2e-12]
+} -result {1 1}
+
+test edge-3 {a falling edge read as a rising one fails} -body {
+    lassign [edge_data fall] times din gate pad
+    edge_fit $times $din $gate $pad 1.2 0.5e-9 9e-9 rise
+} -returnCodes error -result {pad does not rise between 0.5e-9 and 9e-9}
+
+# Errors and worst cases
+test error-1 {percent error against the reference, either sign} -body {
+    list [percent_error 41.0 40.0] [percent_error 39.0 40.0]
+} -result {2.5 2.5}
+
+test error-2 {a zero or garbled reference fails} -body {
+    list [catch {percent_error 1 0}] [catch {percent_error 1 abc}]
+} -result {1 1}
+
+test worst-1 {the worst is picked in either order} -body {
+    list [worst 0.5 2.0] [worst 2.0 0.5]
+} -result {2.0 2.0}
+
+test worst-2 {nothing or a garbled value fails} -body {
+    list [catch {worst}] [catch {worst 1.0 nan}]
+} -result {1 1}
+
+# Parameter file
+test params-1 {a missing parameter is refused} -body {
+    write_params [file join $scratch p.txt] test [dict create vdd 1.2]
+} -returnCodes error -result {parameter rzq is missing or not a number}
+
+# The model's equations and calibration in Icarus, on hand-written parameters:
+# 800 ohm units, fingers of a sixth of a unit, rails of 0.25 and 0.2 ohm, 1 mV trip
+proc model_run {params} {
+    set vvp [file join $::scratch model.vvp]
+    exec iverilog -g2012 -o $vvp [file join $::root benches model_cal.sv] \
+        [file join $::root model escal_pad_model.sv] [file join $::root rtl escal_ctrl.sv]
+    set status [catch {exec vvp -n $vvp +escal_params=$params +edge_pu=19 +edge_pd=19} log]
+    file delete $vvp
+    if {$status} {
+        error $log
+    }
+    return $log
+}
+
+test model-1 {calibration lands on code 19 at both sides with the impedances of the equations} -body {
+    set log [model_run [file join $root tests cases model_params.txt]]
+    regexp {model_pd_code = (\d+)} $log -> pd
+    regexp {model_pu_code = (\d+)} $log -> pu
+    regexp {model_zpu_ohm = (\S+)} $log -> zpu
+    regexp {model_zpd_ohm = (\S+)} $log -> zpd
+    regexp {model_done_cycles = (\d+)} $log -> cycles
+    list $pd $pu [near $zpu [expr {0.25 + 1 / 24.375e-3}] 1e-3] [near $zpd [expr {0.2 + 1 / 24.375e-3}] 1e-3] $cycles
+} -result {19 19 1 1 28}
+
+test model-2 {a parameter file without one value stops the model} -body {
+    set channel [open [file join $root tests cases model_params.txt] r]
+    set text [read $channel]
+    close $channel
+    set broken [makeFile [regsub -line {^vos_pu_v.*$} $text {}] broken.txt]
+    list [catch {model_run $broken} message] [string match *vos_pu_v* $message]
+} -result {1 1}
+
+cleanupTests
+file delete -force $scratch
