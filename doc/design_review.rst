@@ -24,8 +24,9 @@ is, what was changed, and the run that covers it. Runs are named by their bench
      - The model takes the comparator offset and replica ratio from block
        simulations at its corner, and is compared at the codes its own
        calibration chose.
-     - model bench at every corner and the recorded code comparison; the model
-       is not built yet, so both stand in ``signoff/pending``
+     - model bench at every corner (rows model_agreement and
+       model_calibration); ``make model-codes`` records the codes of both at
+       every corner in ``model/codes.txt`` (equal at all five)
    * - 2
      - 1.0 ohm of rail bus (the ESD integration rules' limit) drops 1.34 V at
        +1 kV, so rail and receiver gate miss.
@@ -88,7 +89,8 @@ is, what was changed, and the run that covers it. Runs are named by their bench
      - A second row compares the model's calibrated impedances with
        ``zpu_ohm`` and ``zpd_ohm`` of the transistor calibration, each at its
        own codes, within 5% at every corner. The locked row stays.
-     - model bench, not built yet: listed in ``signoff/pending`` with this rule
+     - model bench at every corner, which runs its own transistor calibration
+       (row model_calibration)
    * - 11
      - ZQ is a bonded pin without primary diodes. A negative 1 kV pulse finds
        only the replica drains through their ballast, about 50 V on the mux,

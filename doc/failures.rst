@@ -103,3 +103,19 @@ a 122 ohm ZQ source by 0.25 mV a cycle against VREF, schematic). The
 calibration bench at the crossing now ends at codes 19 and 19 with 40.4 and
 40.1 ohm (``signoff sim corners/escal_crossings.toml calibration --corner
 ss_high_cold``, schematic).
+
+Model edges early at the fall
+-----------------------------
+
+The first fit took the model's pre-driver delay from DIN to the 50 % point of
+the largest leg's gate, and then let the pad settle with the time constant
+from its own 20 % to 80 % time. At tt the model's falling edge reached 50 %
+at 448 ps against 534 ps for the transistors, and the rising edge at 503 ps
+against 524 ps. The driver does not switch at the gate's 50 % point but along
+the gate's slope, and the NMOS turns on later on that slope than the PMOS. The
+fit now takes the delay that puts the model's 50 % point on the pad's, with
+the same time constant, and the gate delay is only printed. The model then
+gave 529 and 531 ps against 524 and 534 ps (``signoff sim signoff/escal.toml
+model --corner tt``, schematic with the extracted stage; the model rounds to
+its 1 ps step).
+
