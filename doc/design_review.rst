@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification, its locked limits and the plan. A second reading of the plan later
-added findings 10 and 11, and the corner study and the drawn output stage added
-findings 12 to 18. Each finding below names its failing case, how serious it
+added findings 10 and 11, the corner study and the drawn output stage added
+findings 12 to 18, and the datasheet's plots added finding 19. Each finding below names its failing case, how serious it
 is, what was changed, and the run that covers it. Runs are named by their bench
 (``signoff sim signoff/escal.toml BENCH --corner CORNER``) or by their make target.
 
@@ -156,3 +156,17 @@ is, what was changed, and the run that covers it. Runs are named by their bench
        layout-rules``, run by ``make test``, fails above 20 um or one error
        (7.36 um and 0 on the drawn stage).
      - ``make layout-rules``
+   * - 19
+     - In the tail of the +1 kV pulse on PAD (from about 770 ns at tt, some
+       4 mA left) the unpowered rail swings between 0.46 and 1.1 V with a
+       period near 8.7 ns. Through the tail the clamp gate sits at 0.4 to
+       0.7 V and the clamp shunts the pulse like a regulator. Once the
+       detector reaches the first inverter's threshold (0.42 V on a 0.6 to
+       0.8 V rail), the inverters, the clamp and the rail capacitance form a
+       loop through the rail.
+     - minor
+     - None. The swing stays below the rail peak of the first nanoseconds
+       (1.36 V at tt), which the rows judge, and it needs an unpowered rail.
+       A four times shorter time step gives the same swing.
+     - bench hbm waveform in ``make plots`` (``doc/plots/hbm_pad.png``); the
+       clamp's inner nodes were read in a scratch copy of the bench, not kept

@@ -1,0 +1,471 @@
+ESCAL datasheet
+===============
+
+ESCAL is a 1.2 V bidirectional I/O pad for a processor's memory interface on
+the IHP SG13G2 PDK. Its pull-up and pull-down drivers calibrate themselves at
+start-up to 40 ohm against an external 240 ohm resistor on the ZQ pin, and the
+pad then runs at 800 Mb/s into 3 pF and 50 ohm to VDD/2. PAD and ZQ carry
+primary diodes to both rails, the receiver sits behind a 500 ohm resistor with
+secondary diodes, and an RC-triggered clamp joins the rails. Every analog block
+is built from sg13_lv MOS, rppd and cap_cmim, and the calibration controller is
+synthesisable SystemVerilog.
+
+How it calibrates
+-----------------
+
+Each driver is a set of binary legs of 1, 2, 4, 8 and 16 units plus a fixed
+half unit. A unit is an ng=6 MOS in series with six rppd strips, and a replica
+finger is exactly one sixth of it, so six fingers match one unit at every
+corner. After reset the controller enables the replicas and waits four clock
+cycles. It then searches the pull-down code bit by bit with a replica at ZQ
+against RZQ, keeping a bit while ZQ stays above VREF. It loads that code into a
+copy of the pull-down replica, searches the pull-up code against the copy at
+the node MID, and raises DONE 28 cycles after reset release. The half unit
+rounds the truncating search to the nearest code, and because both searches
+use the same comparator against the same pull-down replica, the comparator's
+offset cancels in the pull-up to first order. The comparator is clocked only
+while CAL_EN is high, so nothing switches in the calibration path after DONE.
+
+A reset during a search starts it again from the beginning. The codes hold
+until the next reset.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - PAD
+     - inout
+     - pad, driven while OE is high, read by the receiver at all times
+   * - ZQ
+     - inout
+     - calibration resistor, 240 ohm 1 % to VDD on the board
+   * - DIN
+     - in
+     - data to drive
+   * - OE
+     - in
+     - output enable, high to drive
+   * - DOUT
+     - out
+     - received data
+   * - VREF
+     - in
+     - VDD/2 from the board, at most 500 ohm source
+   * - CLK
+     - in
+     - calibration clock, 100 MHz
+   * - RST_N
+     - in
+     - active-low reset, starts a calibration on release
+   * - DONE
+     - out
+     - high when both codes are loaded
+   * - VDD, VSS
+     - supply
+     - 1.2 V core supply and ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - VDD
+     - 1.08 to 1.32 V
+   * - temperature
+     - 0 to 100 C
+   * - RZQ
+     - 240 ohm, 1 %
+   * - CLK during calibration
+     - 100 MHz
+   * - data rate
+     - 800 Mb/s (1.2 Gb/s as a stretch goal)
+   * - pad load
+     - 3 pF and 50 ohm to VDD/2, bond pad 0.2 pF
+   * - ESD
+     - 1 kV HBM on PAD and ZQ, unpowered
+
+The sign-off corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, 0 C), fast (ff,
+1.32 V, 100 C), slow_hot (ss, 1.08 V, 100 C) and fast_cold (ff, 1.32 V, 0 C),
+each with RZQ at the edge of its 1 % that makes the result worse. The corner
+study ``doc/corners.rst`` adds six crossings of these ranges.
+
+Results
+-------
+
+Every figure below comes from one whole ``make test`` on the current circuits
+(``signoff run signoff/escal.toml`` and ``signoff run
+signoff/escal_out.toml``, 18.5 minutes on 8 cores), except where the run
+column names another command. The source says what was simulated: "extracted
+stage" means escal_out extracted from its drawn layout (devices and
+capacitances) with every other block from its schematic, "model" means the
+real-number model of ``model/escal_pad_model.sv`` in Icarus, "layout" means
+the drawn GDS, and "routed" the controller after OpenROAD. The margin is the
+distance from the worst value to the nearest limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 12 12 20
+
+   * - Row
+     - Limit
+     - Worst (corner)
+     - Margin
+     - Source
+     - Run
+   * - calibrated pull-up, typical (ohm)
+     - 36 to 44
+     - 41.05 (tt)
+     - 2.95 ohm
+     - extracted stage
+     - bench calibration
+   * - calibrated pull-down, typical (ohm)
+     - 36 to 44
+     - 40.33 (tt)
+     - 3.67 ohm
+     - extracted stage
+     - bench calibration
+   * - calibrated pull-up, every corner (ohm)
+     - 36 to 44
+     - 41.84 (slow)
+     - 2.16 ohm
+     - extracted stage
+     - bench calibration
+   * - calibrated pull-down, every corner (ohm)
+     - 36 to 44
+     - 41.44 (slow)
+     - 2.56 ohm
+     - extracted stage
+     - bench calibration
+   * - cycles from reset release to DONE
+     - at most 40
+     - 28 (every corner)
+     - 12 cycles
+     - extracted stage
+     - bench calibration
+   * - mismatch samples in window, 20 fixed seeds
+     - at least 19 of 20
+     - 20 of 20 (slow)
+     - 1 sample
+     - extracted stage
+     - bench calibration, 20 samples
+   * - eye height at 800 Mb/s (% of swing)
+     - at least 50
+     - 99.97 (slow_hot)
+     - 50.0 points
+     - extracted stage
+     - bench eye
+   * - eye height at 1.2 Gb/s (% of swing)
+     - stretch, at least 50
+     - 98.68 (slow)
+     - 48.7 points
+     - extracted stage
+     - bench eye
+   * - receive errors at 800 Mb/s (bits)
+     - 0
+     - 0 (every corner)
+     - none
+     - extracted stage
+     - bench eye
+   * - VDD current at 800 Mb/s (mA)
+     - at most 20
+     - 4.24 (tt)
+     - 15.8 mA
+     - extracted stage
+     - bench eye
+   * - HBM on PAD, rail peak (V)
+     - at most 3.0
+     - 1.54 (slow_hot)
+     - 1.46 V
+     - extracted stage
+     - bench hbm
+   * - HBM on PAD, receiver gate peak (V)
+     - at most 3.8
+     - 2.39 (slow)
+     - 1.41 V
+     - extracted stage
+     - bench hbm
+   * - HBM on ZQ, rail peak (V)
+     - at most 3.0
+     - 1.68 (slow_hot)
+     - 1.32 V
+     - extracted stage
+     - bench hbm
+   * - HBM on ZQ, comparator input peak (V)
+     - at most 3.8
+     - 2.50 (slow_hot)
+     - 1.30 V
+     - extracted stage
+     - bench hbm
+   * - clamp current peak on a 10 us supply ramp (mA)
+     - at most 1
+     - 0.0057 (fast)
+     - 0.994 mA
+     - extracted stage
+     - bench ramp
+   * - leakage, tri-stated (uA)
+     - at most 50
+     - 9.15 (fast)
+     - 40.9 uA
+     - extracted stage
+     - bench leakage
+   * - leakage, stretch (uA)
+     - stretch, at most 5
+     - 9.15 (fast)
+     - missed by 4.15 uA
+     - extracted stage
+     - bench leakage
+   * - model against transistors at the model's codes (%)
+     - at most 5
+     - 0.13 (slow_hot)
+     - 4.87 points
+     - model and extracted stage
+     - bench model
+   * - model calibration against transistor calibration (%)
+     - at most 5
+     - 0.13 (slow_hot)
+     - 4.87 points
+     - model and extracted stage
+     - bench model
+   * - controller bench failures
+     - 0
+     - 0
+     - none
+     - model
+     - bench logic
+   * - controller outputs unknown after reset
+     - 0
+     - 0
+     - none
+     - RTL in Icarus
+     - bench reset
+   * - controller slack at the slow corner, 5 % derate (ns)
+     - at least 0
+     - 0.344 (hold)
+     - 0.344 ns
+     - routed
+     - bench flow
+   * - controller slack at the fast corner, 5 % derate (ns)
+     - at least 0
+     - 0.112 (hold)
+     - 0.112 ns
+     - routed
+     - bench flow
+   * - controller route violations
+     - 0
+     - 0
+     - none
+     - routed
+     - bench flow
+   * - escal_out DRC errors (kit deck)
+     - 0
+     - 0
+     - none
+     - layout
+     - ``signoff run signoff/escal_out.toml``
+   * - escal_out LVS
+     - match
+     - match
+     - none
+     - layout
+     - same
+   * - escal_out smallest step between adjacent codes (units)
+     - at least 0.5
+     - 0.981 (slow)
+     - 0.481 units
+     - extracted stage
+     - same, bench steps
+   * - escal_out farthest N+ from a substrate tie, LU.b (um)
+     - at most 20
+     - 7.36
+     - 12.6 um
+     - layout
+     - ``make layout-rules``
+   * - escal_out spaces beside wide lines under the rule
+     - 0
+     - 0
+     - none
+     - layout
+     - ``make layout-rules``
+
+The last two rows are measured by ``tools/layout_rules.py`` on the GDS. The
+sign-off does not accept a command bench that reads no netlist, so both stay
+open in ``signoff/pending`` and ``make test`` runs ``make layout-rules`` in
+their place. The leakage stretch goal is not met: the clamp and the gate-off
+diodes would need longer channels.
+
+Calibrated codes and impedances at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PU / PD code
+     - pull-up (ohm)
+     - pull-down (ohm)
+   * - tt
+     - 19 / 19
+     - 41.05
+     - 40.33
+   * - slow
+     - 22 / 22
+     - 41.84
+     - 41.44
+   * - fast
+     - 18 / 19
+     - 39.25
+     - 40.34
+   * - slow_hot
+     - 25 / 27
+     - 40.94
+     - 40.99
+   * - fast_cold
+     - 16 / 16
+     - 40.16
+     - 39.54
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - escal_out (output stage with its primary diodes)
+     - 265 x 50.7 um, 13436 um2
+     - ``escal_out.area_um2`` of ``signoff run signoff/escal_out.toml``
+   * - escal_ctrl, standard cells
+     - 3573 um2 (228 cells, 36 flip-flops)
+     - bench flow (``bash flow/run.sh``)
+   * - escal_ctrl, core of the flow's floorplan
+     - 95.0 x 90.7 um, 8622 um2
+     - same
+
+The other blocks are not drawn yet.
+
+Real-number model
+-----------------
+
+``model/escal_pad_model.sv`` is meant for processor simulation. Its impedance
+against code is the sum of the legs that a code turns on plus the half unit,
+each taken at PAD = VDD/2, in series with the rail. An edge starts one
+pre-driver delay after DIN or OE and settles exponentially toward the
+Thevenin source of the driver and the load. In calibration the replicas, RZQ
+and VREF set ZQ and MID, and the comparator decides on each clock edge
+against its own trip point. The model bench fits every parameter at each
+corner from simulations of the blocks (each leg and the half unit through the
+pre-driver, the replica fingers, the comparator's trip point through the ZQ
+and MID paths with VREF stepped by 0.5 mV, and one edge each way into
+3 pF and 50 ohm), runs the model's calibration with ``rtl/escal_ctrl.sv`` in
+Icarus, and then simulates the transistors at the model's codes and in a
+calibration of their own.
+
+The pre-driver delay of the model is fitted so that its 50 % point falls on
+the transistors' at this load, and the pad capacitance is the effective value
+of the fitted time constant, which also absorbs the driver's nonlinearity
+(2.0 pF at fast_cold to 3.9 pF at slow). Edges into other loads follow the
+exponential and were not compared with the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PU / PD unit (ohm)
+     - comparator trip, ZQ / MID (mV)
+     - half finger ratio error (%)
+     - DIN to PAD 50 %, rise / fall, transistors (ps)
+     - same, model (ps)
+   * - tt
+     - 797 / 783
+     - 1.04 / 1.38
+     - -1.17
+     - 524 / 534
+     - 529 / 531
+   * - slow
+     - 937 / 929
+     - 1.91 / 1.21
+     - -3.85
+     - 761 / 777
+     - 763 / 776
+   * - fast
+     - 723 / 783
+     - 1.41 / 1.82
+     - -0.20
+     - 425 / 408
+     - 429 / 404
+   * - slow_hot
+     - 1039 / 1123
+     - 1.04 / 0.97
+     - -2.51
+     - 759 / 756
+     - 765 / 752
+   * - fast_cold
+     - 659 / 649
+     - 1.79 / 1.88
+     - -0.31
+     - 398 / 385
+     - 401 / 383
+
+The full replica fingers match a sixth of a unit within 0.13 % at every
+corner. ``make model-codes`` records the model's and the transistors' codes at
+each corner in ``model/codes.txt`` and keeps each corner's parameters in
+``model/params/``, which the controller bench reads. At its last run the codes
+were equal at all five corners. Figures of this section come from the bench
+model in the whole run, and they equal those of ``make model-codes``.
+
+Plots
+-----
+
+The plots are made by ``make plots`` (``doc/plots.py``, 8 minutes on 4 cores)
+from fresh runs at tt, with impedance against code also at slow and fast. Each
+comes from the schematic with the extracted output stage. At the calibrated
+code 19 the zcode run gives 41.03 ohm for the pull-up and 40.33 ohm for the
+pull-down, against 41.05 and 40.33 ohm from the calibration bench.
+
+.. figure:: plots/calibration_codes.png
+
+   Trial and final codes against clock cycle from reset release (bench
+   calibration, tt).
+
+.. figure:: plots/eye_800.png
+
+   PAD at 800 Mb/s, PRBS7 into 3 pF and 50 ohm to VDD/2 (bench eye, tt).
+
+.. figure:: plots/zcode.png
+
+   Driver impedance at PAD = VDD/2 against code (bench zcode of
+   ``corners/escal_plots.toml``, tt, slow and fast).
+
+.. figure:: plots/zcurve.png
+
+   Impedance of both sides at the calibrated code 19 against pad voltage
+   (bench zcurve, tt). From 0.2 to 0.8 VDD the pull-up falls from 47.2 to
+   38.1 ohm and the pull-down rises from 37.0 to 47.6 ohm, so each side is
+   stiffest where it pulls the pad toward its own rail.
+
+.. figure:: plots/hbm_pad.png
+
+   PAD, receiver gate and rail for the +1 kV HBM pulse on PAD, unpowered
+   (bench hbm, tt).
+
+Late in the HBM decay, from about 770 ns when the pulse carries some 4 mA,
+the unpowered rail swings between about 0.46 and 1.1 V with a period near
+8.7 ns, and PAD and the receiver gate follow it. Through the tail the clamp
+shunts the pulse with its gate at 0.4 to 0.7 V, and once the RC detector
+reaches the first inverter's threshold the inverters, the clamp and the rail
+capacitance form a loop through the rail. The same run with a four times
+shorter time step gave the same swing. It stays below the peaks of the first
+nanoseconds, which set the rows (design review, finding 19).
+
+.. figure:: escal_out_layout.png
+
+   escal_out as drawn by ``layout/escal_out.tcl`` (``make layout-picture``).

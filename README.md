@@ -30,8 +30,11 @@ Every figure below comes from `signoff run signoff/escal.toml` (run by
 `make test`) on the current tree. The benches simulate escal_out, the output
 stage, as extracted from its drawn layout (devices and capacitances; wire
 resistance is carried by escal_pad's rail resistors), and every other block
-from its schematic: source "extracted stage" in the table. Only the controller
-row is a logic run.
+from its schematic: source "extracted stage" in the table. The model rows
+compare the real-number model in Icarus with the same transistors, the
+controller rows are Icarus runs, and the flow rows come from OpenROAD's routed
+controller. `doc/datasheet.rst` gives every row with its worst corner and
+margin, the area and the plots.
 
 | Row | Limit | tt | slow | fast | slow_hot | fast_cold | Source |
 |---|---|---|---|---|---|---|---|
@@ -50,14 +53,30 @@ row is a logic run.
 | ramp, clamp current peak (mA) | at most 1 | | | 0.0057 | | | extracted stage |
 | leakage, tri-stated (uA) | at most 50 (stretch 5) | | | 9.15 | | | extracted stage |
 | mismatch run, samples in window | at least 19 of 20 | | 20 of 20 | | | | extracted stage |
+| model against transistors at the model's codes (%) | at most 5 | 0.035 | 0.100 | 0.028 | 0.132 | 0.000 | model, extracted stage |
+| model calibration against transistor calibration (%) | at most 5 | 0.035 | 0.100 | 0.028 | 0.132 | 0.000 | model, extracted stage |
+| model's PU / PD code | | 19 / 19 | 22 / 22 | 18 / 19 | 25 / 27 | 16 / 16 | model |
+| controller bench failures | 0 | 0 | | | | | model in Icarus |
 | controller outputs unknown after reset | 0 | 0 | | | | | Icarus |
+| controller worst slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.344 / 0.112 | | | | | routed |
+| controller route violations | 0 | 0 | | | | | routed |
 
 The calibration bench runs the search on the whole IP and then holds PAD at
 VDD/2 through a 0.5 ohm source while the pad drives high and then low. In the
 mismatch run at slow the pull-up landed at 40.06 to 41.98 ohm and the
 pull-down at 39.65 to 41.58 ohm, with codes 22 and 23. The HBM rows give the
 larger magnitude of the +1 kV and -1 kV pulses. The leakage stretch goal of
-5 uA is not met.
+5 uA is not met. The controller's slack columns are the flow's own slow and
+fast corners (1.08 V 125 C and 1.32 V -40 C Liberty), hold being the closer
+check at both.
+
+The model bench fits the model's parameters at each corner from block
+simulations, runs the model's calibration with the controller in Icarus, and
+then simulates the transistors at the model's codes and in a calibration of
+their own. `make model-codes` keeps the record of both codes in
+`model/codes.txt`: at its last run (`signoff sim signoff/escal.toml model
+--corner tt,slow,fast,slow_hot,fast_cold --samples 0 -j 5`, 2.9 minutes on 5
+cores) the model's codes equalled the transistors' at all five corners.
 
 Before the stage was drawn, the schematic with estimated wire loads in its
 place gave the same codes and calibrated impedances to within 0.01 ohm: the
@@ -101,14 +120,17 @@ run on 8 cores, with other runs sharing the machine:
 | Run | Time |
 |---|---|
 | `make` (calibration at tt, with `--samples 0`), two other runs sharing the machine | 2.5 min |
-| calibration bench, one corner, whole run | 3.2 to 3.9 min |
-| eye bench, slowest corner (fast_cold), whole run | 7.7 min |
-| whole `make test`, 8 cores | 19 min |
-| faults of `signoff/escal.toml`, whole run | 16 s (11 s in CI) |
+| calibration bench, one corner, whole run | 2.4 to 2.6 min |
+| model bench, one corner, whole run | 2.4 to 2.8 min |
+| eye bench, slowest corner (fast_cold), whole run | 6.7 min |
+| flow bench (`bash flow/run.sh`, 2 threads) | 1 min |
+| whole `make test`, 8 cores | 18.5 min |
+| faults of `signoff/escal.toml`, whole run (three, one a calibration at tt) | 2.3 min |
 | CI (`.ci/run` on a fresh clone with an empty HOME, 8 cores) | 15.8 min |
 
 Each bench's time limit in `signoff/escal.toml` is at least twice its timed
-run: 30 minutes for the eye bench, 12 for calibration, 10 for hbm.
+run: 30 minutes for the eye bench, 12 for calibration, 10 for hbm, 8 for the
+model and 5 for the flow.
 
 ## Commands
 
@@ -123,6 +145,8 @@ needs OpenROAD, Yosys and the OpenROAD flow scripts under `FLOW_HOME`.
 | `make` | builds the netlists, the controller and the output stage's layout and extraction, then runs the calibration at the typical corner and prints the codes and impedances |
 | `make test` | runs the tcltest checks of the measurement scripts, `make layout-rules` and `signoff run` on every configuration in `signoff/` |
 | `make flow` | runs the kit's stock OpenROAD flow (ORFS under `FLOW_HOME`) on the controller into `build/flow/` and prints its slack at the slow and fast corners, route violations and cell area (the bench `flow` of `signoff run`) |
+| `make model-codes` | runs the model bench at every corner, writes `model/codes.txt` (model codes against transistor codes) and the model's parameters `model/params/CORNER.txt`, outside CI |
+| `make plots` | makes the datasheet's plots in `doc/plots/` from fresh runs (needs matplotlib), outside CI |
 | `make crossings`, `make ratio`, `make noise` | the corner studies of `doc/corners.rst`, outside CI |
 
 `signoff run` ends with one verdict line. Only `SIGNOFF PASS` on its last line
@@ -135,14 +159,15 @@ in `signoff/pending`, which CI prints.
 |---|---|
 | `circuits/` | one block a file: xschem leaf cells (`.sch`) and the SPICE levels above (`.spice`) |
 | `rtl/` | the calibration controller and its co-simulation wrapper |
+| `model/` | the real-number model of the pad, its parameter fit, the record of its codes and its parameters at each corner |
 | `flow/` | the controller's ORFS configuration, its SDC, the flow's hooks and `run.sh` |
 | `benches/` | ngspice decks, the d_cosim wrapper subcircuit, the controller's reset test and its self-checking bench around the model |
 | `layout/` | the Magic script that draws escal_out, our extraction, and the KLayout scripts for the EXTBlock layer and the picture |
 | `tools/` | measurement scripts (impedance, eye, PRBS7, layout rules) and the scripts that type out regular circuits |
-| `tests/` | tcltest checks of the measurement scripts, their cases, and the planted faults |
+| `tests/` | tcltest checks of the measurement scripts and the model's fit, their cases, and the planted faults |
 | `signoff/` | the locked limits, the project's configurations and the list of open items |
-| `corners/` | the crossings of the specification's ranges, run by `make crossings` |
-| `doc/` | design review, design failures, the corner study and the layout picture |
+| `corners/` | the crossings of the specification's ranges (`make crossings`) and the plot benches (`make plots`) |
+| `doc/` | datasheet, design review, design failures, the corner study, the plots and their script, the layout picture |
 
 Some circuit files are typed out by a script, which is committed beside
 them: `escal_out.spice` (`tools/gen_out.tcl`), `escal_zq.spice`
@@ -151,4 +176,7 @@ them: `escal_out.spice` (`tools/gen_out.tcl`), `escal_zq.spice`
 Makefile regenerates the two SPICE levels. The clamp schematic was typed out
 once by a script that is not kept, and is edited as a schematic since.
 The layout picture `doc/escal_out_layout.png` is made from the built GDS by
-`make layout-picture` (`layout/picture.py`).
+`make layout-picture` (`layout/picture.py`). `model/codes.txt` and
+`model/params/*.txt` are written by `make model-codes` (`model/record.tcl`
+from the model bench's runs), and the PNGs in `doc/plots/` by `make plots`
+(`doc/plots.py`).
