@@ -126,7 +126,7 @@ run on 8 cores, with other runs sharing the machine:
 | flow bench (`bash flow/run.sh`, 2 threads) | 1 min |
 | whole `make test`, 8 cores | 18.5 min |
 | faults of `signoff/escal.toml`, whole run (three, one a calibration at tt) | 2.3 min |
-| CI (`.ci/run` on a fresh clone with an empty HOME, 8 cores) | 15.8 min |
+| CI (`.ci/run` on a fresh clone with an empty HOME, 8 cores) | 20.3 min |
 
 Each bench's time limit in `signoff/escal.toml` is at least twice its timed
 run: 30 minutes for the eye bench, 12 for calibration, 10 for hbm, 8 for the
