@@ -459,12 +459,15 @@ pull-down, against 41.05 and 40.33 ohm from the calibration bench.
 
 Late in the HBM decay, from about 770 ns when the pulse carries some 4 mA,
 the unpowered rail swings between about 0.46 and 1.1 V with a period near
-8.7 ns, and PAD and the receiver gate follow it. Through the tail the clamp
-shunts the pulse with its gate at 0.4 to 0.7 V, and once the RC detector
-reaches the first inverter's threshold the inverters, the clamp and the rail
-capacitance form a loop through the rail. The same run with a four times
-shorter time step gave the same swing. It stays below the peaks of the first
-nanoseconds, which set the rows (design review, finding 19).
+8.7 ns, and PAD and the receiver gate follow it. As the RC detector nears the
+first inverter's threshold, the chain turns the clamp off, the tail current
+lifts the rail within a nanosecond, and the chain turns the clamp back on.
+The same run with a four times shorter time step gave the same swing. After
+500 ns the rail stays below 1.19 V at every corner (fast_cold the highest),
+below the peaks of the first nanoseconds, which set the rows. A detector node
+capacitor, a weak latch and decoupling on VDD each moved or reshaped the
+swing without removing it, and a 1 nF chip rail only slows it (design
+review, finding 19).
 
 .. figure:: escal_out_layout.png
 

@@ -159,14 +159,22 @@ is, what was changed, and the run that covers it. Runs are named by their bench
    * - 19
      - In the tail of the +1 kV pulse on PAD (from about 770 ns at tt, some
        4 mA left) the unpowered rail swings between 0.46 and 1.1 V with a
-       period near 8.7 ns. Through the tail the clamp gate sits at 0.4 to
-       0.7 V and the clamp shunts the pulse like a regulator. Once the
-       detector reaches the first inverter's threshold (0.42 V on a 0.6 to
-       0.8 V rail), the inverters, the clamp and the rail capacitance form a
-       loop through the rail.
+       period near 8.7 ns. Once the RC detector nears the first inverter's
+       threshold, the chain turns the clamp off, the tail current lifts the
+       rail to about 1.05 V within a nanosecond, and the chain turns the
+       clamp back on, which pulls the rail down in 0.3 ns. This is a
+       relaxation oscillation of the clamp's release, not a resonance of the
+       pad's rail.
      - minor
-     - None. The swing stays below the rail peak of the first nanoseconds
-       (1.36 V at tt), which the rows judge, and it needs an unpowered rail.
-       A four times shorter time step gives the same swing.
-     - bench hbm waveform in ``make plots`` (``doc/plots/hbm_pad.png``); the
-       clamp's inner nodes were read in a scratch copy of the bench, not kept
+     - None. After 500 ns the rail stays within 0.62 to 0.93 V (slow), 0.33
+       to 1.15 V (fast), 0.46 to 1.11 V (tt), 0.49 to 1.04 V (slow_hot) and
+       0.41 to 1.19 V (fast_cold), below 1.32 V and below each corner's rail
+       peak, which the rows judge. Tried at tt and not kept: 0.5 pF or 2 pF
+       from N2 to VSS (starts at 950 or 1050 ns, 0.52 to 1.18 or 0.74 to
+       1.23 V), a weak PMOS from VDD to N1 gated by N2 (from 900 ns, 0.45 to
+       0.97 V), 5 pF or 20 pF of MIM on VDD (starts earlier), 0.2 pF from N1
+       to VSS (trigger too slow, rail peak 4.37 V). A 1 nF chip rail still
+       swings (0.56 to 0.90 V up to 1 us), only slower.
+     - bench hbm at every corner (rail read from each corner's
+       ``hbm_pad.dat`` after 500 ns); the trials were scratch copies of the
+       bench with the clamp's inner nodes saved, not kept
