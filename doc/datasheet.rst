@@ -298,8 +298,13 @@ distance from the worst value to the nearest limit.
 The last two rows are measured by ``tools/layout_rules.py`` on the GDS. The
 sign-off does not accept a command bench that reads no netlist, so both stay
 open in ``signoff/pending`` and ``make test`` runs ``make layout-rules`` in
-their place. The leakage stretch goal is not met: the clamp and the gate-off
-diodes would need longer channels.
+their place. The leakage stretch goal is not met. Of the 9.15 uA at fast the clamp
+carries 5.65 uA (bench leakage), and in this kit a longer channel leaks more
+per micron, not less: an sg13_lv NMOS at ff, 100 C and 1.32 V leaks
+6.1 nA/um at 0.13 um and 41 nA/um at 0.5 um (an operating point of one
+device, not kept). Only a narrower clamp would help. To reach 5 uA it would
+have to be about 320 um wide, and at ss and 100 C that width carries the
+0.67 A of the HBM pulse only at about 3.2 V, above the 3.0 V rail limit.
 
 Calibrated codes and impedances at each corner:
 
