@@ -156,3 +156,17 @@ MODEL_COMMAND := signoff sim signoff/escal.toml model --corner $(LOCKED_CORNERS)
 model-codes: build
 	$(MODEL_COMMAND)
 	tclsh model/record.tcl build/model/spec/model model/params model/codes.txt "$(MODEL_COMMAND)"
+
+# Model edges against transistor edges across loads, by hand outside CI like
+# the crossings. The table is written even when a corner fails, and make
+# fails after it.
+LOADS_COMMAND := signoff sim corners/escal_loads.toml model_loads --corner tt,slow,fast --samples 0 -j 3 \
+                 --out build/model_loads
+
+.PHONY: model-loads
+
+model-loads: build
+	rm -rf build/model_loads
+	status=0; $(LOADS_COMMAND) || status=$$?; \
+	tclsh model/record_loads.tcl build/model_loads/spec/model_loads model/loads.txt "$(LOADS_COMMAND)" || status=1; \
+	exit $$status

@@ -3,11 +3,7 @@
 
 set root [pwd]
 source [file join $root model fit.tcl]
-
-proc fail {message} {
-    puts stderr "model.tcl: $message"
-    exit 1
-}
+source [file join $root benches decks.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_RZQ PDK_ROOT} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -17,65 +13,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set rzq $env(SIGNOFF_RZQ)
-
-# Run one deck of benches/ with the corner's header, cells and parameters,
-# and return what it printed as a dict
-proc run_deck {deck name {parameters {}}} {
-    global dir root env
-    set channel [open [file join $root benches $deck] r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set text [list [lindex $lines 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
-    dict for {key value} $parameters {
-        lappend text ".param $key=$value"
-    }
-    # ngspice lowers the case of names it reads, so the bench's own include
-    # files are copied in with the project's path put in
-    foreach line [lrange $lines 1 end] {
-        set line [string map [list {$ROOT} $root {$PDK_ROOT} $env(PDK_ROOT)] $line]
-        if {[regexp {^\.include\s+(\S+/benches/\S+)$} $line -> path]} {
-            set channel [open $path r]
-            set line [string map [list {$ROOT} $root] [read $channel]]
-            close $channel
-        }
-        lappend text $line
-    }
-    set channel [open [file join $dir $name.sp] w]
-    puts $channel [join $text \n]
-    close $channel
-
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b $name.sp >& $name.log} message]
-    cd $here
-    if {$status} {
-        fail "$name: ngspice failed ($message), see $dir/$name.log"
-    }
-    set channel [open [file join $dir $name.log] r]
-    set log [read $channel]
-    close $channel
-    if {[regexp -line {^.*(error|Error|ERROR).*$} $log line]} {
-        fail "$name: $line"
-    }
-    set printed [dict create]
-    foreach {-> key value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)\s*$} $log] {
-        dict set printed $key $value
-    }
-    return $printed
-}
-
-proc need {printed keys name} {
-    foreach key $keys {
-        if {![dict exists $printed $key] || ![is_number [dict get $printed $key]]} {
-            fail "$name printed no $key"
-        }
-    }
-}
-
-proc say {name value {format %.6g}} {
-    puts "$name = [format $format $value]"
-}
 
 set bits {0 1 2 3 4}
 

@@ -112,28 +112,49 @@ proc trip_point {references decisions} {
     return [expr {0.5 * ([lindex $references [expr {$first - 1}]] + [lindex $references $first])}]
 }
 
-# One edge, in seconds: the pad's time constant from its 20 % to 80 % time,
-# and the pre-driver delay that puts the model's 50 % point on the pad's.
-# That delay is longer than DIN to the leg's gate, because the driver turns
-# on along the gate's own slope.
-proc edge_fit {times din gate pad vdd start settled direction} {
+# Timing of one pad edge, in seconds: DIN at VDD/2 and the pad at 20, 50 and
+# 80 % of its way from its level at start to its level at settled
+proc edge_times {times din pad vdd start settled direction} {
+    if {$direction ni {rise fall}} {
+        error "direction '$direction' is neither rise nor fall"
+    }
+    if {[llength $din] != [llength $times] || [llength $pad] != [llength $times]} {
+        error "DIN, pad and time differ in length"
+    }
+    foreach value [concat $times $din $pad] {
+        if {![is_number $value]} {
+            error "'$value' is not a number"
+        }
+    }
     set low [sample $times $pad $start]
     set high [sample $times $pad $settled]
     if {$direction eq "rise" ? !($high > $low) : !($high < $low)} {
         error "pad does not $direction between $start and $settled"
     }
+    set edge [dict create din [crossing $times $din [expr {$vdd / 2}] $direction $start]]
+    foreach percent {20 50 80} {
+        dict set edge t$percent [crossing $times $pad [expr {$low + $percent / 100.0 * ($high - $low)}] $direction $start]
+    }
+    dict set edge delay [expr {[dict get $edge t50] - [dict get $edge din]}]
+    dict set edge transition [expr {[dict get $edge t80] - [dict get $edge t20]}]
+    return $edge
+}
+
+# One edge, in seconds: the pad's time constant from its 20 % to 80 % time,
+# and the pre-driver delay that puts the model's 50 % point on the pad's.
+# That delay is longer than DIN to the leg's gate, because the driver turns
+# on along the gate's own slope.
+proc edge_fit {times din gate pad vdd start settled direction} {
+    set edge [edge_times $times $din $pad $vdd $start $settled $direction]
     set gateDirection [expr {$direction eq "rise" ? "fall" : "rise"}]
-    set tDin [crossing $times $din [expr {$vdd / 2}] $direction $start]
+    set tDin [dict get $edge din]
     set tGate [crossing $times $gate [expr {$vdd / 2}] $gateDirection $start]
-    set t20 [crossing $times $pad [expr {$low + 0.2 * ($high - $low)}] $direction $start]
-    set t50 [crossing $times $pad [expr {$low + 0.5 * ($high - $low)}] $direction $start]
-    set t80 [crossing $times $pad [expr {$low + 0.8 * ($high - $low)}] $direction $start]
     if {!($tGate > $tDin)} {
         error "gate switches before DIN"
     }
-    set tau [expr {($t80 - $t20) / log(4)}]
-    return [dict create pre [expr {$t50 - $tDin - $tau * log(2)}] gate [expr {$tGate - $tDin}] tau $tau \
-        delay [expr {$t50 - $tDin}]]
+    set tau [expr {[dict get $edge transition] / log(4)}]
+    return [dict create pre [expr {[dict get $edge delay] - $tau * log(2)}] gate [expr {$tGate - $tDin}] tau $tau \
+        delay [dict get $edge delay]]
 }
 
 # Relative error in percent against the reference b

@@ -127,6 +127,40 @@ test edge-3 {a falling edge read as a rising one fails} -body {
     edge_fit $times $din $gate $pad 1.2 0.5e-9 9e-9 rise
 } -returnCodes error -result {pad does not rise between 0.5e-9 and 9e-9}
 
+test times-1 {a rising edge gives its delay from DIN and its 20 to 80 % time} -body {
+    lassign [edge_data rise] times din gate pad
+    set edge [edge_times $times $din $pad 1.2 0.5e-9 9e-9 rise]
+    list [near [dict get $edge delay] [expr {0.4e-9 + 100e-12 * log(2)}] 2e-12] \
+        [near [dict get $edge transition] [expr {100e-12 * log(4)}] 2e-12]
+} -result {1 1}
+
+test times-2 {a falling edge gives the same figures} -body {
+    lassign [edge_data fall] times din gate pad
+    set edge [edge_times $times $din $pad 1.2 0.5e-9 9e-9 fall]
+    list [near [dict get $edge delay] [expr {0.4e-9 + 100e-12 * log(2)}] 2e-12] \
+        [near [dict get $edge transition] [expr {100e-12 * log(4)}] 2e-12]
+} -result {1 1}
+
+test times-3 {a rising edge read as a falling one fails} -body {
+    lassign [edge_data rise] times din gate pad
+    edge_times $times $din $pad 1.2 0.5e-9 9e-9 fall
+} -returnCodes error -result {pad does not fall between 0.5e-9 and 9e-9}
+
+test times-4 {a pad column cut short fails} -body {
+    lassign [edge_data rise] times din gate pad
+    edge_times $times $din [lrange $pad 0 end-1] 1.2 0.5e-9 9e-9 rise
+} -returnCodes error -result {DIN, pad and time differ in length}
+
+test times-5 {a garbled pad value fails} -body {
+    lassign [edge_data rise] times din gate pad
+    edge_times $times $din [lreplace $pad 1300 1300 0.7x] 1.2 0.5e-9 9e-9 rise
+} -returnCodes error -result {'0.7x' is not a number}
+
+test times-6 {DIN that never reaches half the given supply fails} -body {
+    lassign [edge_data rise] times din gate pad
+    edge_times $times $din $pad 3.3 0.5e-9 9e-9 rise
+} -returnCodes error -result {no rise through 1.65 after 0.5e-9}
+
 # Errors and worst cases
 test error-1 {percent error against the reference, either sign} -body {
     list [percent_error 41.0 40.0] [percent_error 39.0 40.0]
