@@ -190,6 +190,12 @@ proc nearest_code {legs rail} {
 }
 set edgePu [nearest_code $puLegs [dict get $parameters pu_rail_ohm]]
 set edgePd [nearest_code $pdLegs [dict get $parameters pd_rail_ohm]]
+
+# Pad capacitance at VDD/2, the mean of the two drivers' states
+set printed [run_deck model_cap.sp cap [dict create pu_code $edgePu pd_code $edgePd]]
+need $printed {pad_pu_f pad_pd_f} cap
+dict set parameters pad_f [expr {0.5 * ([dict get $printed pad_pu_f] + [dict get $printed pad_pd_f])}]
+
 run_deck model_edges.sp edges [dict create pu_code $edgePu pd_code $edgePd]
 set wanted {v(din) v(pad) v(vdd)}
 foreach bit {0 1 2 3 4 5} {
@@ -202,25 +208,27 @@ if {[catch {read_wrdata [file join $dir edges.dat] $wanted} data]} {
 set puGate v(xpad.pug[expr {int(log($edgePu) / log(2))}])
 set pdGate v(xpad.pdg[expr {int(log($edgePd) / log(2))}])
 set times [dict get $data time]
+set pullUp [list [expr {1.0 / ([dict get $parameters pu_rail_ohm] + 1.0 / [code_conductance $puLegs $edgePu])}] $vdd]
+set pullDown [list [expr {1.0 / ([dict get $parameters pd_rail_ohm] + 1.0 / [code_conductance $pdLegs $edgePd])}] 0.0]
+set load [list [expr {1.0 / 50}] [expr {$vdd / 2}]]
+set farad [expr {3e-12 + [dict get $parameters pad_f]}]
 if {[catch {
-    set rise [edge_fit $times [dict get $data v(din)] [dict get $data $puGate] [dict get $data v(pad)] $vdd 4.5e-9 14.5e-9 rise]
-    set fall [edge_fit $times [dict get $data v(din)] [dict get $data $pdGate] [dict get $data v(pad)] $vdd 14.5e-9 24.5e-9 fall]
+    set rise [edge_fit $times [dict get $data v(din)] [dict get $data $puGate] [dict get $data v(pad)] $vdd \
+        4.5e-9 14.5e-9 rise $pullDown $pullUp $load $farad]
+    set fall [edge_fit $times [dict get $data v(din)] [dict get $data $pdGate] [dict get $data v(pad)] $vdd \
+        14.5e-9 24.5e-9 fall $pullUp $pullDown $load $farad]
 } message]} {
     fail "edges: $message"
 }
-set load 50.0
-set loadCapacitance 3e-12
-set puTotal [expr {1.0 / ([dict get $parameters pu_rail_ohm] + 1.0 / [code_conductance $puLegs $edgePu]) + 1.0 / $load}]
-set pdTotal [expr {1.0 / ([dict get $parameters pd_rail_ohm] + 1.0 / [code_conductance $pdLegs $edgePd]) + 1.0 / $load}]
 dict set parameters pre_rise_ns [expr {1e9 * [dict get $rise pre]}]
 dict set parameters pre_fall_ns [expr {1e9 * [dict get $fall pre]}]
-dict set parameters pad_f [expr {0.5 * ([dict get $rise tau] * $puTotal + [dict get $fall tau] * $pdTotal) - $loadCapacitance}]
-if {!([dict get $parameters pad_f] > 0)} {
-    fail "edges: pad capacitance [dict get $parameters pad_f] F is not positive"
-}
+dict set parameters ramp_rise_ns [expr {1e9 * [dict get $rise ramp]}]
+dict set parameters ramp_fall_ns [expr {1e9 * [dict get $fall ramp]}]
 say pad_pf [expr {1e12 * [dict get $parameters pad_f]}]
 say gate_rise_ps [expr {1e12 * [dict get $rise gate]}]
 say gate_fall_ps [expr {1e12 * [dict get $fall gate]}]
+say ramp_rise_ps [expr {1e12 * [dict get $rise ramp]}]
+say ramp_fall_ps [expr {1e12 * [dict get $fall ramp]}]
 say rise_ps [expr {1e12 * [dict get $rise delay]}]
 say fall_ps [expr {1e12 * [dict get $fall delay]}]
 

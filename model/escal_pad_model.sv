@@ -2,12 +2,14 @@
 
 // Real-number model of the ESCAL pad for processor simulation. The driver
 // impedance is the sum of the legs that a code turns on, plus the half unit,
-// in series with the rail, all taken at PAD = VDD/2. An edge starts one
-// pre-driver delay after DIN or OE and then settles exponentially toward the
-// driver and load Thevenin source. During calibration the replicas, RZQ and
-// VREF set the comparator inputs, and the comparator decides on each gated
-// clock edge against its own trip point. Every parameter comes from the file
-// that model/fit.tcl writes at one corner (+escal_params=FILE).
+// in series with the rail, all taken at PAD = VDD/2. One pre-driver delay
+// after DIN or OE the driver that was on turns off, and the new one turns on
+// along a linear ramp of its conductance. The pad and its load capacitance
+// follow the Thevenin source of driver and load. During calibration the
+// replicas, RZQ and VREF set the comparator inputs, and the comparator
+// decides on each gated clock edge against its own trip point. Every
+// parameter comes from the file that model/fit.tcl writes at one corner
+// (+escal_params=FILE).
 module escal_pad_model #(
   parameter real LOAD_OHM      = 50.0,
   parameter real LOAD_F        = 3.0e-12,
@@ -46,6 +48,8 @@ module escal_pad_model #(
   real vos_pu_v;
   real pre_rise_ns;
   real pre_fall_ns;
+  real ramp_rise_ns;
+  real ramp_fall_ns;
   real pad_f;
   bit  loaded = 0;
 
@@ -88,6 +92,8 @@ module escal_pad_model #(
     vos_pu_v         = parameter_value("vos_pu_v", path);
     pre_rise_ns      = parameter_value("pre_rise_ns", path);
     pre_fall_ns      = parameter_value("pre_fall_ns", path);
+    ramp_rise_ns     = parameter_value("ramp_rise_ns", path);
+    ramp_fall_ns     = parameter_value("ramp_fall_ns", path);
     pad_f            = parameter_value("pad_f", path);
     loaded = 1;
   endtask
@@ -162,37 +168,62 @@ module escal_pad_model #(
       drive <= #(pre_fall_ns) 1'b0;
 
   // Pad node
-  real g_driver;
-  real v_driver;
-  real g_total;
-  real v_target;
-  real tau_ns;
+  // v_target is the level that the pad settles to once the driver is fully
+  // on. Each step takes the driver's share at its middle.
+  logic last_drive = 1'bz;
+  real  t_drive = 0.0;
+  real  ramp_ns = 0.0;
+  real  g_total;
+  real  v_source;
+  real  v_target;
+  real  tau_ns;
+  event changed;
 
-  always @(drive, pu_code, pd_code, loaded) begin
-    g_driver = 0.0;
-    v_driver = 0.0;
+  function automatic real driver_share(input real t);
+    if (!(ramp_ns > 0.0) || t >= t_drive + ramp_ns)
+      return 1.0;
+    return (t - t_drive) / ramp_ns;
+  endfunction
+
+  // Thevenin source of driver and load with a share of the driver on
+  task automatic thevenin(input real share, output real g, output real v);
+    real g_driver = 0.0;
+    real v_driver = 0.0;
     if (drive === 1'b1) begin
-      g_driver = 1.0 / zpu_ohm(pu_code);
+      g_driver = share / zpu_ohm(pu_code);
       v_driver = vdd;
     end else if (drive === 1'b0) begin
-      g_driver = 1.0 / zpd_ohm(pd_code);
+      g_driver = share / zpd_ohm(pd_code);
     end
-    g_total  = g_driver + 1.0 / LOAD_OHM;
-    v_target = (g_driver * v_driver + TERM_FRACTION * vdd / LOAD_OHM) / g_total;
-    tau_ns   = 1.0e9 * (pad_f + LOAD_F) / g_total;
-  end
+    g = g_driver + 1.0 / LOAD_OHM;
+    v = (g_driver * v_driver + TERM_FRACTION * vdd / LOAD_OHM) / g;
+  endtask
+
+  always @(drive, pu_code, pd_code, loaded)
+    if (loaded) begin
+      real g_settled;
+      if (drive !== last_drive) begin
+        last_drive = drive;
+        t_drive    = $realtime;
+        ramp_ns    = (drive === 1'b1) ? ramp_rise_ns : (drive === 1'b0) ? ramp_fall_ns : 0.0;
+      end
+      thevenin(1.0, g_settled, v_target);
+      -> changed;
+    end
 
   initial begin
     pad_v = 0.0;
     wait (loaded);
     pad_v = TERM_FRACTION * vdd;
     forever begin
-      if (pad_v - v_target > 1.0e-5 || v_target - pad_v > 1.0e-5) begin
+      if ($realtime < t_drive + ramp_ns || pad_v - v_target > 1.0e-5 || v_target - pad_v > 1.0e-5) begin
+        thevenin(driver_share($realtime + 0.5 * STEP_NS), g_total, v_source);
+        tau_ns = 1.0e9 * (pad_f + LOAD_F) / g_total;
         #(STEP_NS);
-        pad_v = v_target + (pad_v - v_target) * $exp(-STEP_NS / tau_ns);
+        pad_v = v_source + (pad_v - v_source) * $exp(-STEP_NS / tau_ns);
       end else begin
         pad_v = v_target;
-        @(v_target);
+        @(changed);
       end
     end
   end

@@ -140,21 +140,113 @@ proc edge_times {times din pad vdd start settled direction} {
     return $edge
 }
 
-# One edge, in seconds: the pad's time constant from its 20 % to 80 % time,
-# and the pre-driver delay that puts the model's 50 % point on the pad's.
-# That delay is longer than DIN to the leg's gate, because the driver turns
-# on along the gate's own slope.
-proc edge_fit {times din gate pad vdd start settled direction} {
+# Model edge from the pre-driver's edge on, stepped as the model's pad node
+# steps it: the driver that was on is off, and the new one turns on along a
+# linear ramp of its conductance. Old, new and load each hold a conductance
+# and the voltage behind it, and farad holds pad and load. Returns times and
+# values in seconds and volts, and the levels before and after the edge.
+proc model_wave {old new load farad ramp {step 0.2e-12}} {
+    if {[llength $old] != 2 || [llength $new] != 2 || [llength $load] != 2} {
+        error "old, new and load each need a conductance and a voltage"
+    }
+    foreach value [concat $old $new $load [list $farad $ramp $step]] {
+        if {![is_number $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    lassign $old oldSiemens oldVolt
+    lassign $new newSiemens newVolt
+    lassign $load loadSiemens loadVolt
+    if {!($newSiemens > 0) || !($loadSiemens > 0) || $oldSiemens < 0 || !($farad > 0) || $ramp < 0 || !($step > 0)} {
+        error "conductances, capacitance and step must be positive, and the ramp not negative"
+    }
+    set start [expr {($oldSiemens * $oldVolt + $loadSiemens * $loadVolt) / ($oldSiemens + $loadSiemens)}]
+    set end [expr {($newSiemens * $newVolt + $loadSiemens * $loadVolt) / ($newSiemens + $loadSiemens)}]
+
+    # 80 % comes well before ten time constants past the ramp
+    set stop [expr {$ramp + 10.0 * $farad / ($newSiemens + $loadSiemens)}]
+    set times [list 0.0]
+    set values [list $start]
+    set v $start
+    for {set k 1} {$k * $step <= $stop} {incr k} {
+        set t [expr {$k * $step}]
+        set share [expr {$ramp > 0 ? min(1.0, ($t - 0.5 * $step) / $ramp) : 1.0}]
+        set siemens [expr {$share * $newSiemens + $loadSiemens}]
+        set source [expr {($share * $newSiemens * $newVolt + $loadSiemens * $loadVolt) / $siemens}]
+        set v [expr {$source + ($v - $source) * exp(-$step * $siemens / $farad)}]
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values $start $end]
+}
+
+# Delay to 50 % and 20 % to 80 % time of the model's edge, in seconds
+proc model_edge {old new load farad ramp} {
+    lassign [model_wave $old $new $load $farad $ramp] times values start end
+    if {$start == $end} {
+        error "the edge has no swing"
+    }
+    set direction [expr {$end > $start ? "rise" : "fall"}]
+    set edge [dict create direction $direction]
+    foreach percent {20 50 80} {
+        dict set edge t$percent [crossing $times $values [expr {$start + $percent / 100.0 * ($end - $start)}] $direction 0]
+    }
+    dict set edge delay [dict get $edge t50]
+    dict set edge transition [expr {[dict get $edge t80] - [dict get $edge t20]}]
+    return $edge
+}
+
+# Ramp that gives the model's edge a 20 % to 80 % time of transition, found
+# by bisection: the time grows with the ramp
+proc ramp_fit {old new load farad transition} {
+    if {![is_number $transition]} {
+        error "'$transition' is not a number"
+    }
+    set shortest [dict get [model_edge $old $new $load $farad 0.0] transition]
+    if {$transition < $shortest} {
+        error "a 20 to 80 % time of $transition s is shorter than the model's [format %.4g $shortest] s with no ramp"
+    }
+    set low 0.0
+    set high $transition
+    for {set doubling 0} {[dict get [model_edge $old $new $load $farad $high] transition] < $transition} {incr doubling} {
+        if {$doubling == 10} {
+            error "no ramp up to $high s gives a 20 to 80 % time of $transition s"
+        }
+        set high [expr {2.0 * $high}]
+    }
+    for {set k 0} {$k < 30} {incr k} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[dict get [model_edge $old $new $load $farad $middle] transition] < $transition} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# One edge, in seconds: the ramp of the new driver's conductance that gives
+# the model the pad's 20 % to 80 % time, and the pre-driver delay that puts
+# the model's 50 % point on the pad's. The ramp stands for the legs' gates,
+# which turn the driver on along their own slope.
+proc edge_fit {times din gate pad vdd start settled direction old new load farad} {
     set edge [edge_times $times $din $pad $vdd $start $settled $direction]
     set gateDirection [expr {$direction eq "rise" ? "fall" : "rise"}]
-    set tDin [dict get $edge din]
     set tGate [crossing $times $gate [expr {$vdd / 2}] $gateDirection $start]
-    if {!($tGate > $tDin)} {
+    if {!($tGate > [dict get $edge din])} {
         error "gate switches before DIN"
     }
-    set tau [expr {[dict get $edge transition] / log(4)}]
-    return [dict create pre [expr {[dict get $edge delay] - $tau * log(2)}] gate [expr {$tGate - $tDin}] tau $tau \
-        delay [dict get $edge delay]]
+    set model [model_edge $old $new $load $farad 0.0]
+    if {[dict get $model direction] ne $direction} {
+        error "the drivers give a [dict get $model direction] where the pad must $direction"
+    }
+    set ramp [ramp_fit $old $new $load $farad [dict get $edge transition]]
+    set pre [expr {[dict get $edge delay] - [dict get [model_edge $old $new $load $farad $ramp] delay]}]
+    if {!($pre > 0)} {
+        error "pre-driver delay of $pre s is not positive"
+    }
+    return [dict create pre $pre ramp $ramp gate [expr {$tGate - [dict get $edge din]}] \
+        delay [dict get $edge delay] transition [dict get $edge transition]]
 }
 
 # Relative error in percent against the reference b
@@ -181,7 +273,7 @@ proc worst {args} {
 proc write_params {path header parameters} {
     set names {vdd rzq pu_leg0_s pu_leg1_s pu_leg2_s pu_leg3_s pu_leg4_s pd_leg0_s pd_leg1_s pd_leg2_s
                pd_leg3_s pd_leg4_s pu_half_s pd_half_s pu_rail_ohm pd_rail_ohm pu_finger_s pd_finger_s
-               pd_half_finger_s vos_pd_v vos_pu_v pre_rise_ns pre_fall_ns pad_f}
+               pd_half_finger_s vos_pd_v vos_pu_v pre_rise_ns pre_fall_ns ramp_rise_ns ramp_fall_ns pad_f}
     set lines [list "# $header"]
     foreach name $names {
         if {![dict exists $parameters $name] || ![is_number [dict get $parameters $name]]} {

@@ -109,23 +109,93 @@ proc edge_data {direction} {
     return [list $times $din $gate $pad]
 }
 
-test edge-1 {a rising edge gives its time constant, gate delay and pre-driver delay} -body {
-    lassign [edge_data rise] times din gate pad
-    set fit [edge_fit $times $din $gate $pad 1.2 0.5e-9 9e-9 rise]
-    list [near [dict get $fit tau] 100e-12 1e-12] [near [dict get $fit gate] 0.3e-9 2e-12] \
-        [near [dict get $fit pre] 0.4e-9 2e-12] [near [dict get $fit delay] [expr {0.4e-9 + 100e-12 * log(2)}] 2e-12]
-} -result {1 1 1 1}
+# Drivers of 40 ohm and 50 ohm to VDD/2 into 4.5 pF
+set pullUp {0.025 1.2}
+set pullDown {0.025 0.0}
+set termination {0.02 0.6}
+
+# The model's own edge as a pad: DIN steps at 1 ns, the gate at 1.2 ns, and
+# the pre-driver's edge comes at 1.3 ns with a 150 ps ramp after it
+proc model_data {direction} {
+    global pullUp pullDown termination
+    if {$direction eq "rise"} {
+        lassign [model_wave $pullDown $pullUp $termination 4.5e-12 150e-12] waveTimes waveValues start
+    } else {
+        lassign [model_wave $pullUp $pullDown $termination 4.5e-12 150e-12] waveTimes waveValues start
+    }
+    set times {}
+    set din {}
+    set gate {}
+    set pad {}
+    for {set step 0} {$step <= 4000} {incr step} {
+        set t [expr {$step * 1e-12}]
+        lappend times $t
+        set up [expr {$t >= 1e-9 ? 1.2 : 0.0}]
+        set gateLow [expr {$t >= 1.2e-9 ? 1.2 : 0.0}]
+        lappend din [expr {$direction eq "rise" ? $up : 1.2 - $up}]
+        lappend gate [expr {$direction eq "rise" ? 1.2 - $gateLow : $gateLow}]
+        set since [expr {min($t - 1.3e-9, [lindex $waveTimes end])}]
+        lappend pad [expr {$since <= 0 ? $start : [sample $waveTimes $waveValues $since]}]
+    }
+    return [list $times $din $gate $pad]
+}
+
+test wave-1 {with no ramp the model's edge is an exponential} -body {
+    set edge [model_edge $pullDown $pullUp $termination 4.5e-12 0.0]
+    set tau [expr {4.5e-12 / 0.045}]
+    list [dict get $edge direction] [near [dict get $edge delay] [expr {$tau * log(2)}] 0.5e-12] \
+        [near [dict get $edge transition] [expr {$tau * log(4)}] 0.5e-12]
+} -result {rise 1 1}
+
+# Into an open load the pad follows exp(-g t^2 / (2 C ramp)) during the ramp
+test wave-2 {a ramp into an open load has the known 20, 50 and 80 % times} -body {
+    set edge [model_edge {0.0 0.0} {0.025 1.2} {1e-12 0.6} 1e-12 1e-9]
+    set scale [expr {2.0 * 40e-12 * 1e-9}]
+    list [near [dict get $edge t20] [expr {sqrt($scale * log(1 / 0.8))}] 0.5e-12] \
+        [near [dict get $edge t50] [expr {sqrt($scale * log(2))}] 0.5e-12] \
+        [near [dict get $edge t80] [expr {sqrt($scale * log(5))}] 0.5e-12]
+} -result {1 1 1}
+
+test wave-3 {a falling edge falls} -body {
+    dict get [model_edge $pullUp $pullDown $termination 4.5e-12 150e-12] direction
+} -result fall
+
+test wave-4 {a garbled or missing conductance fails} -body {
+    list [catch {model_edge {0.025 x} $pullUp $termination 4.5e-12 0.0} message] $message \
+        [catch {model_edge {0.025} $pullUp $termination 4.5e-12 0.0} message] $message
+} -result {1 {'x' is not a number} 1 {old, new and load each need a conductance and a voltage}}
+
+test ramp-1 {the ramp of a model edge is found again from its 20 to 80 % time} -body {
+    set transition [dict get [model_edge $pullDown $pullUp $termination 4.5e-12 150e-12] transition]
+    near [ramp_fit $pullDown $pullUp $termination 4.5e-12 $transition] 150e-12 0.1e-12
+} -result 1
+
+test ramp-2 {an edge faster than the model with no ramp fails} -body {
+    ramp_fit $pullDown $pullUp $termination 4.5e-12 100e-12
+} -returnCodes error -match glob -result {a 20 to 80 % time of 100e-12 s is shorter than *}
+
+test edge-1 {a rising edge gives its ramp, gate delay and pre-driver delay} -body {
+    lassign [model_data rise] times din gate pad
+    set fit [edge_fit $times $din $gate $pad 1.2 0.5e-9 3.9e-9 rise $pullDown $pullUp $termination 4.5e-12]
+    list [near [dict get $fit ramp] 150e-12 2e-12] [near [dict get $fit gate] 0.2e-9 2e-12] \
+        [near [dict get $fit pre] 0.3e-9 2e-12]
+} -result {1 1 1}
 
 test edge-2 {a falling edge gives the same figures} -body {
-    lassign [edge_data fall] times din gate pad
-    set fit [edge_fit $times $din $gate $pad 1.2 0.5e-9 9e-9 fall]
-    list [near [dict get $fit tau] 100e-12 1e-12] [near [dict get $fit pre] 0.4e-9 2e-12]
+    lassign [model_data fall] times din gate pad
+    set fit [edge_fit $times $din $gate $pad 1.2 0.5e-9 3.9e-9 fall $pullUp $pullDown $termination 4.5e-12]
+    list [near [dict get $fit ramp] 150e-12 2e-12] [near [dict get $fit pre] 0.3e-9 2e-12]
 } -result {1 1}
 
 test edge-3 {a falling edge read as a rising one fails} -body {
-    lassign [edge_data fall] times din gate pad
-    edge_fit $times $din $gate $pad 1.2 0.5e-9 9e-9 rise
-} -returnCodes error -result {pad does not rise between 0.5e-9 and 9e-9}
+    lassign [model_data fall] times din gate pad
+    edge_fit $times $din $gate $pad 1.2 0.5e-9 3.9e-9 rise $pullDown $pullUp $termination 4.5e-12
+} -returnCodes error -result {pad does not rise between 0.5e-9 and 3.9e-9}
+
+test edge-4 {drivers given the wrong way round fail} -body {
+    lassign [model_data rise] times din gate pad
+    edge_fit $times $din $gate $pad 1.2 0.5e-9 3.9e-9 rise $pullUp $pullDown $termination 4.5e-12
+} -returnCodes error -result {the drivers give a fall where the pad must rise}
 
 test times-1 {a rising edge gives its delay from DIN and its 20 to 80 % time} -body {
     lassign [edge_data rise] times din gate pad
@@ -206,6 +276,17 @@ test model-1 {calibration lands on code 19 at both sides with the impedances of 
     regexp {model_done_cycles = (\d+)} $log -> cycles
     list $pd $pu [near $zpu [expr {0.25 + 1 / 24.375e-3}] 1e-3] [near $zpd [expr {0.2 + 1 / 24.375e-3}] 1e-3] $cycles
 } -result {19 19 1 1 28}
+
+test model-3 {the model's edges into 3 pF and 50 ohm follow the fit's stepping of them} -body {
+    set log [model_run [file join $root tests cases model_params.txt]]
+    regexp {model_rise_ps = (\S+)} $log -> rise
+    regexp {model_fall_ps = (\S+)} $log -> fall
+    set pullUp [list [expr {1 / (0.25 + 1 / 24.375e-3)}] 1.2]
+    set pullDown [list [expr {1 / (0.2 + 1 / 24.375e-3)}] 0.0]
+    set expectRise [expr {200 + 1e12 * [dict get [model_edge $pullDown $pullUp {0.02 0.6} 4.5e-12 100e-12] delay]}]
+    set expectFall [expr {200 + 1e12 * [dict get [model_edge $pullUp $pullDown {0.02 0.6} 4.5e-12 100e-12] delay]}]
+    list [near $rise $expectRise 2] [near $fall $expectFall 2]
+} -result {1 1}
 
 test model-2 {a parameter file without one value stops the model} -body {
     set channel [open [file join $root tests cases model_params.txt] r]
