@@ -191,10 +191,19 @@ proc nearest_code {legs rail} {
 set edgePu [nearest_code $puLegs [dict get $parameters pu_rail_ohm]]
 set edgePd [nearest_code $pdLegs [dict get $parameters pd_rail_ohm]]
 
-# Pad capacitance at VDD/2, the mean of the two drivers' states
-set printed [run_deck model_cap.sp cap [dict create pu_code $edgePu pd_code $edgePd]]
-need $printed {pad_pu_f pad_pd_f} cap
+# Pad capacitance at VDD/2, the mean of the two drivers' states, and each
+# driver's knee from its current at full swing
+set printed [run_deck model_drive.sp drive [dict create pu_code $edgePu pd_code $edgePd]]
+need $printed {pad_pu_f pad_pd_f pu_half_a pu_full_a pd_half_a pd_full_a} drive
 dict set parameters pad_f [expr {0.5 * ([dict get $printed pad_pu_f] + [dict get $printed pad_pd_f])}]
+if {[catch {
+    dict set parameters pu_knee_v [knee_from_ratio [expr {[dict get $printed pu_full_a] / [dict get $printed pu_half_a]}] \
+        [expr {$vdd / 2}]]
+    dict set parameters pd_knee_v [knee_from_ratio [expr {[dict get $printed pd_full_a] / [dict get $printed pd_half_a]}] \
+        [expr {$vdd / 2}]]
+} message]} {
+    fail "drive: $message"
+}
 
 run_deck model_edges.sp edges [dict create pu_code $edgePu pd_code $edgePd]
 set wanted {v(din) v(pad) v(vdd)}
@@ -205,30 +214,37 @@ if {[catch {read_wrdata [file join $dir edges.dat] $wanted} data]} {
     fail "edges: $data"
 }
 # the largest leg that the code turns on
-set puGate v(xpad.pug[expr {int(log($edgePu) / log(2))}])
-set pdGate v(xpad.pdg[expr {int(log($edgePd) / log(2))}])
+set puGate [dict get $data v(xpad.pug[expr {int(log($edgePu) / log(2))}])]
+set pdGate [dict get $data v(xpad.pdg[expr {int(log($edgePd) / log(2))}])]
 set times [dict get $data time]
-set pullUp [list [expr {1.0 / ([dict get $parameters pu_rail_ohm] + 1.0 / [code_conductance $puLegs $edgePu])}] $vdd]
-set pullDown [list [expr {1.0 / ([dict get $parameters pd_rail_ohm] + 1.0 / [code_conductance $pdLegs $edgePd])}] 0.0]
+set pullUp [list [expr {1.0 / ([dict get $parameters pu_rail_ohm] + 1.0 / [code_conductance $puLegs $edgePu])}] $vdd \
+    [dict get $parameters pu_knee_v] [expr {$vdd / 2}]]
+set pullDown [list [expr {1.0 / ([dict get $parameters pd_rail_ohm] + 1.0 / [code_conductance $pdLegs $edgePd])}] 0.0 \
+    [dict get $parameters pd_knee_v] [expr {$vdd / 2}]]
 set load [list [expr {1.0 / 50}] [expr {$vdd / 2}]]
 set farad [expr {3e-12 + [dict get $parameters pad_f]}]
 if {[catch {
-    set rise [edge_fit $times [dict get $data v(din)] [dict get $data $puGate] [dict get $data v(pad)] $vdd \
+    set rise [edge_fit $times [dict get $data v(din)] $puGate $pdGate [dict get $data v(pad)] $vdd \
         4.5e-9 14.5e-9 rise $pullDown $pullUp $load $farad]
-    set fall [edge_fit $times [dict get $data v(din)] [dict get $data $pdGate] [dict get $data v(pad)] $vdd \
+    set fall [edge_fit $times [dict get $data v(din)] $pdGate $puGate [dict get $data v(pad)] $vdd \
         14.5e-9 24.5e-9 fall $pullUp $pullDown $load $farad]
 } message]} {
     fail "edges: $message"
 }
-dict set parameters pre_rise_ns [expr {1e9 * [dict get $rise pre]}]
-dict set parameters pre_fall_ns [expr {1e9 * [dict get $fall pre]}]
-dict set parameters ramp_rise_ns [expr {1e9 * [dict get $rise ramp]}]
-dict set parameters ramp_fall_ns [expr {1e9 * [dict get $fall ramp]}]
+foreach edge {rise fall} {
+    foreach key {pre ramp lag} {
+        dict set parameters ${key}_${edge}_ns [expr {1e9 * [dict get [set $edge] $key]}]
+    }
+}
 say pad_pf [expr {1e12 * [dict get $parameters pad_f]}]
 say gate_rise_ps [expr {1e12 * [dict get $rise gate]}]
 say gate_fall_ps [expr {1e12 * [dict get $fall gate]}]
+say pu_knee_v [dict get $parameters pu_knee_v]
+say pd_knee_v [dict get $parameters pd_knee_v]
 say ramp_rise_ps [expr {1e12 * [dict get $rise ramp]}]
 say ramp_fall_ps [expr {1e12 * [dict get $fall ramp]}]
+say lag_rise_ps [expr {1e12 * [dict get $rise lag]}]
+say lag_fall_ps [expr {1e12 * [dict get $fall lag]}]
 say rise_ps [expr {1e12 * [dict get $rise delay]}]
 say fall_ps [expr {1e12 * [dict get $fall delay]}]
 

@@ -2,14 +2,15 @@
 
 // Real-number model of the ESCAL pad for processor simulation. The driver
 // impedance is the sum of the legs that a code turns on, plus the half unit,
-// in series with the rail, all taken at PAD = VDD/2. One pre-driver delay
-// after DIN or OE the driver that was on turns off, and the new one turns on
-// along a linear ramp of its conductance. The pad and its load capacitance
-// follow the Thevenin source of driver and load. During calibration the
-// replicas, RZQ and VREF set the comparator inputs, and the comparator
-// decides on each gated clock edge against its own trip point. Every
-// parameter comes from the file that model/fit.tcl writes at one corner
-// (+escal_params=FILE).
+// in series with the rail, all taken at PAD = VDD/2, and the driver's current
+// saturates as tanh of its drop over a knee voltage. One pre-driver delay
+// after DIN or OE the new driver turns on along a linear ramp of its
+// conductance, and the old one turns off along a ramp of the same length
+// that ends one lag later. The pad and its load capacitance follow the
+// Thevenin source of drivers and load. During calibration the replicas, RZQ
+// and VREF set the comparator inputs, and the comparator decides on each
+// gated clock edge against its own trip point. Every parameter comes from the
+// file that model/fit.tcl writes at one corner (+escal_params=FILE).
 module escal_pad_model #(
   parameter real LOAD_OHM      = 50.0,
   parameter real LOAD_F        = 3.0e-12,
@@ -46,10 +47,14 @@ module escal_pad_model #(
   real pd_half_finger_s;
   real vos_pd_v;
   real vos_pu_v;
+  real pu_knee_v;
+  real pd_knee_v;
   real pre_rise_ns;
   real pre_fall_ns;
   real ramp_rise_ns;
   real ramp_fall_ns;
+  real lag_rise_ns;
+  real lag_fall_ns;
   real pad_f;
   bit  loaded = 0;
 
@@ -90,10 +95,14 @@ module escal_pad_model #(
     pd_half_finger_s = parameter_value("pd_half_finger_s", path);
     vos_pd_v         = parameter_value("vos_pd_v", path);
     vos_pu_v         = parameter_value("vos_pu_v", path);
+    pu_knee_v        = parameter_value("pu_knee_v", path);
+    pd_knee_v        = parameter_value("pd_knee_v", path);
     pre_rise_ns      = parameter_value("pre_rise_ns", path);
     pre_fall_ns      = parameter_value("pre_fall_ns", path);
     ramp_rise_ns     = parameter_value("ramp_rise_ns", path);
     ramp_fall_ns     = parameter_value("ramp_fall_ns", path);
+    lag_rise_ns      = parameter_value("lag_rise_ns", path);
+    lag_fall_ns      = parameter_value("lag_fall_ns", path);
     pad_f            = parameter_value("pad_f", path);
     loaded = 1;
   endtask
@@ -156,58 +165,106 @@ module escal_pad_model #(
                        : (zq_v(pd_try) > vdd / 2.0 + vos_pd_v);
 
   // Pre-driver
-  // 1 pulls up, 0 pulls down, z leaves the pad to the load
-  logic drive = 1'bz;
+  // pu_on and pd_on say where each driver's ramp heads. Each edge keeps its
+  // own delays, so a DIN pulse shorter than one edge's turn-on delay less the
+  // next edge's turn-off delay (about 160 ps at tt) leaves a driver on.
+  logic pu_on = 1'b0;
+  logic pd_on = 1'b0;
 
   always @(din, oe)
-    if (!oe)
-      drive <= #(pre_fall_ns) 1'bz;
-    else if (din)
-      drive <= #(pre_rise_ns) 1'b1;
-    else
-      drive <= #(pre_fall_ns) 1'b0;
+    if (!oe) begin
+      pu_on <= #(pre_fall_ns + lag_fall_ns - ramp_fall_ns) 1'b0;
+      pd_on <= #(pre_rise_ns + lag_rise_ns - ramp_rise_ns) 1'b0;
+    end else if (din) begin
+      pu_on <= #(pre_rise_ns) 1'b1;
+      pd_on <= #(pre_rise_ns + lag_rise_ns - ramp_rise_ns) 1'b0;
+    end else begin
+      pd_on <= #(pre_fall_ns) 1'b1;
+      pu_on <= #(pre_fall_ns + lag_fall_ns - ramp_fall_ns) 1'b0;
+    end
+
+  // Driver ramps
+  // Each ramp starts from the share that the driver has at that moment, and
+  // pu_was and pd_was keep the target that the ramp in progress heads to.
+  logic pu_was = 1'b0;
+  logic pd_was = 1'b0;
+  real  pu_from = 0.0;
+  real  pu_start = 0.0;
+  real  pu_ramp_ns = 0.0;
+  real  pd_from = 0.0;
+  real  pd_start = 0.0;
+  real  pd_ramp_ns = 0.0;
+
+  function automatic real share(input real from, input logic on, input real start, input real ramp_ns,
+                                input real t);
+    if (t >= start + ramp_ns)
+      return on ? 1.0 : 0.0;
+    return from + ((on ? 1.0 : 0.0) - from) * (t - start) / ramp_ns;
+  endfunction
+
+  function automatic real pu_share(input real t);
+    return share(pu_from, pu_was, pu_start, pu_ramp_ns, t);
+  endfunction
+
+  function automatic real pd_share(input real t);
+    return share(pd_from, pd_was, pd_start, pd_ramp_ns, t);
+  endfunction
+
+  // Driver conductance at a drop of vds, equal to 1 / z at VDD/2
+  function automatic real tanh_ratio(input real x);
+    if (x < 1.0e-9)
+      return 1.0;
+    return (1.0 - $exp(-2.0 * x)) / (1.0 + $exp(-2.0 * x)) / x;
+  endfunction
+
+  function automatic real driver_s(input real z, input real knee, input real vds);
+    return tanh_ratio((vds < 0.0 ? -vds : vds) / knee) / tanh_ratio(vdd / (2.0 * knee)) / z;
+  endfunction
+
+  // Current into the pad at voltage v with the given driver shares
+  function automatic real pad_current(input real up, input real down, input real v);
+    return up * driver_s(zpu_ohm(pu_code), pu_knee_v, vdd - v) * (vdd - v)
+         - down * driver_s(zpd_ohm(pd_code), pd_knee_v, v) * v
+         + (TERM_FRACTION * vdd - v) / LOAD_OHM;
+  endfunction
 
   // Pad node
-  // v_target is the level that the pad settles to once the driver is fully
-  // on. Each step takes the driver's share at its middle.
-  logic last_drive = 1'bz;
-  real  t_drive = 0.0;
-  real  ramp_ns = 0.0;
+  // v_target is the level that the pad settles to once both ramps are done.
+  // Each step takes the shares at its middle and the conductances at its
+  // start.
+  real  v_target;
+  real  low;
+  real  high;
+  real  middle;
+  real  g_up;
+  real  g_down;
   real  g_total;
   real  v_source;
-  real  v_target;
   real  tau_ns;
   event changed;
 
-  function automatic real driver_share(input real t);
-    if (!(ramp_ns > 0.0) || t >= t_drive + ramp_ns)
-      return 1.0;
-    return (t - t_drive) / ramp_ns;
-  endfunction
-
-  // Thevenin source of driver and load with a share of the driver on
-  task automatic thevenin(input real share, output real g, output real v);
-    real g_driver = 0.0;
-    real v_driver = 0.0;
-    if (drive === 1'b1) begin
-      g_driver = share / zpu_ohm(pu_code);
-      v_driver = vdd;
-    end else if (drive === 1'b0) begin
-      g_driver = share / zpd_ohm(pd_code);
-    end
-    g = g_driver + 1.0 / LOAD_OHM;
-    v = (g_driver * v_driver + TERM_FRACTION * vdd / LOAD_OHM) / g;
-  endtask
-
-  always @(drive, pu_code, pd_code, loaded)
+  always @(pu_on, pd_on, pu_code, pd_code, loaded)
     if (loaded) begin
-      real g_settled;
-      if (drive !== last_drive) begin
-        last_drive = drive;
-        t_drive    = $realtime;
-        ramp_ns    = (drive === 1'b1) ? ramp_rise_ns : (drive === 1'b0) ? ramp_fall_ns : 0.0;
+      if (pu_on !== pu_was) begin
+        pu_from    = pu_share($realtime);
+        pu_start   = $realtime;
+        pu_ramp_ns = pu_on ? ramp_rise_ns : ramp_fall_ns;
+        pu_was     = pu_on;
       end
-      thevenin(1.0, g_settled, v_target);
+      if (pd_on !== pd_was) begin
+        pd_from    = pd_share($realtime);
+        pd_start   = $realtime;
+        pd_ramp_ns = pd_on ? ramp_fall_ns : ramp_rise_ns;
+        pd_was     = pd_on;
+      end
+      low  = 0.0;
+      high = vdd;
+      for (int k = 0; k < 60; k++)
+        if (pad_current(pu_on, pd_on, 0.5 * (low + high)) > 0.0)
+          low = 0.5 * (low + high);
+        else
+          high = 0.5 * (low + high);
+      v_target = 0.5 * (low + high);
       -> changed;
     end
 
@@ -216,9 +273,14 @@ module escal_pad_model #(
     wait (loaded);
     pad_v = TERM_FRACTION * vdd;
     forever begin
-      if ($realtime < t_drive + ramp_ns || pad_v - v_target > 1.0e-5 || v_target - pad_v > 1.0e-5) begin
-        thevenin(driver_share($realtime + 0.5 * STEP_NS), g_total, v_source);
-        tau_ns = 1.0e9 * (pad_f + LOAD_F) / g_total;
+      if ($realtime < pu_start + pu_ramp_ns || $realtime < pd_start + pd_ramp_ns
+          || pad_v - v_target > 1.0e-5 || v_target - pad_v > 1.0e-5) begin
+        middle   = $realtime + 0.5 * STEP_NS;
+        g_up     = pu_share(middle) * driver_s(zpu_ohm(pu_code), pu_knee_v, vdd - pad_v);
+        g_down   = pd_share(middle) * driver_s(zpd_ohm(pd_code), pd_knee_v, pad_v);
+        g_total  = g_up + g_down + 1.0 / LOAD_OHM;
+        v_source = (g_up * vdd + TERM_FRACTION * vdd / LOAD_OHM) / g_total;
+        tau_ns   = 1.0e9 * (pad_f + LOAD_F) / g_total;
         #(STEP_NS);
         pad_v = v_source + (pad_v - v_source) * $exp(-STEP_NS / tau_ns);
       end else begin

@@ -140,39 +140,96 @@ proc edge_times {times din pad vdd start settled direction} {
     return $edge
 }
 
-# Model edge from the pre-driver's edge on, stepped as the model's pad node
-# steps it: the driver that was on is off, and the new one turns on along a
-# linear ramp of its conductance. Old, new and load each hold a conductance
-# and the voltage behind it, and farad holds pad and load. Returns times and
-# values in seconds and volts, and the levels before and after the edge.
-proc model_wave {old new load farad ramp {step 0.2e-12}} {
-    if {[llength $old] != 2 || [llength $new] != 2 || [llength $load] != 2} {
-        error "old, new and load each need a conductance and a voltage"
+# Knee voltage of a driver whose current saturates as tanh(Vds / knee), from
+# its current at a drop of 2 * half over its current at a drop of half. The
+# ratio is 2 for a resistor and falls toward 1 as the driver saturates.
+proc knee_from_ratio {ratio half} {
+    if {![is_number $ratio] || !($ratio > 1.0 && $ratio < 2.0)} {
+        error "a full-swing current ratio of $ratio lies outside 1 to 2"
     }
-    foreach value [concat $old $new $load [list $farad $ramp $step]] {
+    set x [expr {sqrt(2.0 / $ratio - 1.0)}]
+    return [expr {$half / (0.5 * log((1.0 + $x) / (1.0 - $x)))}]
+}
+
+# Conductance of a driver at a drop of vds. A driver holds its conductance at
+# a drop of half, the voltage behind it, its knee and half.
+proc driver_siemens {driver vds} {
+    lassign $driver siemens volt knee half
+    set x [expr {abs($vds) / $knee}]
+    set y [expr {$half / $knee}]
+    return [expr {$siemens * ($x > 1e-9 ? tanh($x) / $x : 1.0) / (tanh($y) / $y)}]
+}
+
+# Level where drivers fully on and the load balance, by bisection
+proc settled_level {drivers load} {
+    lassign $load loadSiemens loadVolt
+    set low $loadVolt
+    set high $loadVolt
+    foreach driver $drivers {
+        set low [expr {min($low, [lindex $driver 1])}]
+        set high [expr {max($high, [lindex $driver 1])}]
+    }
+    for {set k 0} {$k < 60} {incr k} {
+        set v [expr {0.5 * ($low + $high)}]
+        set current [expr {$loadSiemens * ($loadVolt - $v)}]
+        foreach driver $drivers {
+            set drop [expr {[lindex $driver 1] - $v}]
+            set current [expr {$current + [driver_siemens $driver $drop] * $drop}]
+        }
+        if {$current > 0} {
+            set low $v
+        } else {
+            set high $v
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# Model edge, stepped as the model's pad node steps it. From t = 0 the new
+# driver turns on along a linear ramp of its conductance, and the old one
+# turns off along a ramp of the same length that ends at t = lag. Old and new
+# are drivers as for driver_siemens, load holds a conductance and the voltage
+# behind it, and farad holds pad and load. Returns times and values in
+# seconds and volts, and the levels before and after the edge.
+proc model_wave {old new load farad ramp lag {step 0.2e-12}} {
+    if {[llength $old] != 4 || [llength $new] != 4 || [llength $load] != 2} {
+        error "old and new need a conductance, a voltage, a knee and half; load a conductance and a voltage"
+    }
+    foreach value [concat $old $new $load [list $farad $ramp $lag $step]] {
         if {![is_number $value]} {
             error "'$value' is not a number"
         }
     }
-    lassign $old oldSiemens oldVolt
-    lassign $new newSiemens newVolt
-    lassign $load loadSiemens loadVolt
-    if {!($newSiemens > 0) || !($loadSiemens > 0) || $oldSiemens < 0 || !($farad > 0) || $ramp < 0 || !($step > 0)} {
-        error "conductances, capacitance and step must be positive, and the ramp not negative"
+    foreach driver [list $old $new] {
+        lassign $driver siemens volt knee half
+        if {!($siemens > 0) || !($knee > 0) || !($half > 0)} {
+            error "a driver's conductance, knee and half must be positive"
+        }
     }
-    set start [expr {($oldSiemens * $oldVolt + $loadSiemens * $loadVolt) / ($oldSiemens + $loadSiemens)}]
-    set end [expr {($newSiemens * $newVolt + $loadSiemens * $loadVolt) / ($newSiemens + $loadSiemens)}]
+    lassign $load loadSiemens loadVolt
+    if {!($loadSiemens > 0) || !($farad > 0) || !($ramp > 0) || !($step > 0)} {
+        error "load conductance, capacitance, ramp and step must be positive"
+    }
+    set start [settled_level [list $old] $load]
+    set end [settled_level [list $new] $load]
+    set oldVolt [lindex $old 1]
+    set newVolt [lindex $new 1]
 
-    # 80 % comes well before ten time constants past the ramp
-    set stop [expr {$ramp + 10.0 * $farad / ($newSiemens + $loadSiemens)}]
-    set times [list 0.0]
+    # 80 % comes well before ten time constants past both ramps
+    set first [expr {min(0.0, $lag - $ramp)}]
+    set stop [expr {max($ramp, $lag) + 10.0 * $farad / ([driver_siemens $new [expr {$newVolt - $end}]] + $loadSiemens)}]
+    set times [list $first]
     set values [list $start]
     set v $start
-    for {set k 1} {$k * $step <= $stop} {incr k} {
-        set t [expr {$k * $step}]
-        set share [expr {$ramp > 0 ? min(1.0, ($t - 0.5 * $step) / $ramp) : 1.0}]
-        set siemens [expr {$share * $newSiemens + $loadSiemens}]
-        set source [expr {($share * $newSiemens * $newVolt + $loadSiemens * $loadVolt) / $siemens}]
+    for {set k 1} {$first + $k * $step <= $stop} {incr k} {
+        set t [expr {$first + $k * $step}]
+        set middle [expr {$t - 0.5 * $step}]
+        set newShare [expr {max(0.0, min(1.0, $middle / $ramp))}]
+        set oldShare [expr {max(0.0, min(1.0, ($lag - $middle) / $ramp))}]
+        set newSiemens [expr {$newShare * [driver_siemens $new [expr {$newVolt - $v}]]}]
+        set oldSiemens [expr {$oldShare * [driver_siemens $old [expr {$oldVolt - $v}]]}]
+        set siemens [expr {$newSiemens + $oldSiemens + $loadSiemens}]
+        set source [expr {($newSiemens * $newVolt + $oldSiemens * $oldVolt + $loadSiemens * $loadVolt) / $siemens}]
         set v [expr {$source + ($v - $source) * exp(-$step * $siemens / $farad)}]
         lappend times $t
         lappend values $v
@@ -180,16 +237,18 @@ proc model_wave {old new load farad ramp {step 0.2e-12}} {
     return [list $times $values $start $end]
 }
 
-# Delay to 50 % and 20 % to 80 % time of the model's edge, in seconds
-proc model_edge {old new load farad ramp} {
-    lassign [model_wave $old $new $load $farad $ramp] times values start end
+# Delay from the new driver's ramp start to 50 %, and 20 % to 80 % time, of
+# the model's edge, in seconds
+proc model_edge {old new load farad ramp lag} {
+    lassign [model_wave $old $new $load $farad $ramp $lag] times values start end
     if {$start == $end} {
         error "the edge has no swing"
     }
     set direction [expr {$end > $start ? "rise" : "fall"}]
     set edge [dict create direction $direction]
     foreach percent {20 50 80} {
-        dict set edge t$percent [crossing $times $values [expr {$start + $percent / 100.0 * ($end - $start)}] $direction 0]
+        dict set edge t$percent [crossing $times $values [expr {$start + $percent / 100.0 * ($end - $start)}] \
+            $direction [lindex $times 0]]
     }
     dict set edge delay [dict get $edge t50]
     dict set edge transition [expr {[dict get $edge t80] - [dict get $edge t20]}]
@@ -197,18 +256,21 @@ proc model_edge {old new load farad ramp} {
 }
 
 # Ramp that gives the model's edge a 20 % to 80 % time of transition, found
-# by bisection: the time grows with the ramp
-proc ramp_fit {old new load farad transition} {
-    if {![is_number $transition]} {
-        error "'$transition' is not a number"
+# by bisection. The search starts at a ramp as long as the lag, because a
+# shorter one leaves both drivers fully on for a while, and there the time
+# does not grow with the ramp.
+proc ramp_fit {old new load farad lag transition} {
+    if {![is_number $transition] || ![is_number $lag]} {
+        error "'$transition' or '$lag' is not a number"
     }
-    set shortest [dict get [model_edge $old $new $load $farad 0.0] transition]
+    set low [expr {max($lag, 1e-15)}]
+    set shortest [dict get [model_edge $old $new $load $farad $low $lag] transition]
     if {$transition < $shortest} {
-        error "a 20 to 80 % time of $transition s is shorter than the model's [format %.4g $shortest] s with no ramp"
+        error "a 20 to 80 % time of $transition s is shorter than the model's [format %.4g $shortest] s\
+            with the shortest ramp"
     }
-    set low 0.0
-    set high $transition
-    for {set doubling 0} {[dict get [model_edge $old $new $load $farad $high] transition] < $transition} {incr doubling} {
+    set high [expr {max($transition, 2.0 * $low)}]
+    for {set doubling 0} {[dict get [model_edge $old $new $load $farad $high $lag] transition] < $transition} {incr doubling} {
         if {$doubling == 10} {
             error "no ramp up to $high s gives a 20 to 80 % time of $transition s"
         }
@@ -216,7 +278,7 @@ proc ramp_fit {old new load farad transition} {
     }
     for {set k 0} {$k < 30} {incr k} {
         set middle [expr {0.5 * ($low + $high)}]
-        if {[dict get [model_edge $old $new $load $farad $middle] transition] < $transition} {
+        if {[dict get [model_edge $old $new $load $farad $middle $lag] transition] < $transition} {
             set low $middle
         } else {
             set high $middle
@@ -225,27 +287,29 @@ proc ramp_fit {old new load farad transition} {
     return [expr {0.5 * ($low + $high)}]
 }
 
-# One edge, in seconds: the ramp of the new driver's conductance that gives
-# the model the pad's 20 % to 80 % time, and the pre-driver delay that puts
-# the model's 50 % point on the pad's. The ramp stands for the legs' gates,
-# which turn the driver on along their own slope.
-proc edge_fit {times din gate pad vdd start settled direction old new load farad} {
+# One edge, in seconds. The lag is the time from the new driver's largest
+# leg gate to the old driver's crossing VDD/2. The ramp gives the model the
+# pad's 20 % to 80 % time, and the pre-driver delay puts the model's 50 %
+# point on the pad's. The ramp stands for the legs' gates, which turn the
+# drivers on and off along their own slope.
+proc edge_fit {times din gate oldGate pad vdd start settled direction old new load farad} {
     set edge [edge_times $times $din $pad $vdd $start $settled $direction]
     set gateDirection [expr {$direction eq "rise" ? "fall" : "rise"}]
     set tGate [crossing $times $gate [expr {$vdd / 2}] $gateDirection $start]
-    if {!($tGate > [dict get $edge din])} {
+    set tOldGate [crossing $times $oldGate [expr {$vdd / 2}] $gateDirection $start]
+    if {!($tGate > [dict get $edge din]) || !($tOldGate > [dict get $edge din])} {
         error "gate switches before DIN"
     }
-    set model [model_edge $old $new $load $farad 0.0]
-    if {[dict get $model direction] ne $direction} {
-        error "the drivers give a [dict get $model direction] where the pad must $direction"
+    set lag [expr {$tOldGate - $tGate}]
+    if {[settled_level [list $new] $load] > [settled_level [list $old] $load] ? $direction ne "rise" : $direction ne "fall"} {
+        error "the drivers give the other edge where the pad must $direction"
     }
-    set ramp [ramp_fit $old $new $load $farad [dict get $edge transition]]
-    set pre [expr {[dict get $edge delay] - [dict get [model_edge $old $new $load $farad $ramp] delay]}]
-    if {!($pre > 0)} {
-        error "pre-driver delay of $pre s is not positive"
+    set ramp [ramp_fit $old $new $load $farad $lag [dict get $edge transition]]
+    set pre [expr {[dict get $edge delay] - [dict get [model_edge $old $new $load $farad $ramp $lag] delay]}]
+    if {!($pre + min(0.0, $lag - $ramp) > 0)} {
+        error "the drivers would move [format %.4g [expr {-$pre - min(0.0, $lag - $ramp)}]] s before DIN"
     }
-    return [dict create pre $pre ramp $ramp gate [expr {$tGate - [dict get $edge din]}] \
+    return [dict create pre $pre ramp $ramp lag $lag gate [expr {$tGate - [dict get $edge din]}] \
         delay [dict get $edge delay] transition [dict get $edge transition]]
 }
 
@@ -273,7 +337,8 @@ proc worst {args} {
 proc write_params {path header parameters} {
     set names {vdd rzq pu_leg0_s pu_leg1_s pu_leg2_s pu_leg3_s pu_leg4_s pd_leg0_s pd_leg1_s pd_leg2_s
                pd_leg3_s pd_leg4_s pu_half_s pd_half_s pu_rail_ohm pd_rail_ohm pu_finger_s pd_finger_s
-               pd_half_finger_s vos_pd_v vos_pu_v pre_rise_ns pre_fall_ns ramp_rise_ns ramp_fall_ns pad_f}
+               pd_half_finger_s vos_pd_v vos_pu_v pu_knee_v pd_knee_v pre_rise_ns pre_fall_ns ramp_rise_ns ramp_fall_ns lag_rise_ns
+               lag_fall_ns pad_f}
     set lines [list "# $header"]
     foreach name $names {
         if {![dict exists $parameters $name] || ![is_number [dict get $parameters $name]]} {

@@ -109,39 +109,61 @@ proc edge_data {direction} {
     return [list $times $din $gate $pad]
 }
 
-# Drivers of 40 ohm and 50 ohm to VDD/2 into 4.5 pF
-set pullUp {0.025 1.2}
-set pullDown {0.025 0.0}
+# Knees and driver conductance
+test knee-1 {a knee is found again from the current ratio it gives} -body {
+    set ratio [expr {tanh(1.2 / 0.9) / tanh(0.6 / 0.9)}]
+    near [knee_from_ratio $ratio 0.6] 0.9 1e-9
+} -result 1
+
+test knee-2 {a resistor's ratio of 2, or a garbled ratio, fails} -body {
+    list [catch {knee_from_ratio 2.0 0.6} message] $message [catch {knee_from_ratio 1.5x 0.6}]
+} -result {1 {a full-swing current ratio of 2.0 lies outside 1 to 2} 1}
+
+test driver-1 {a driver has its conductance at half and saturates beyond} -body {
+    set driver {0.025 1.2 0.9 0.6}
+    list [near [driver_siemens $driver 0.6] 0.025 1e-12] \
+        [near [expr {[driver_siemens $driver 1.2] * 1.2 / (0.025 * 0.6)}] [expr {tanh(1.2 / 0.9) / tanh(0.6 / 0.9)}] 1e-9]
+} -result {1 1}
+
+# Drivers of 40 ohm, linear or with a 0.9 V knee, and 50 ohm to VDD/2 into 4.5 pF
+set pullUp {0.025 1.2 1e6 0.6}
+set pullDown {0.025 0.0 1e6 0.6}
+set kneeUp {0.025 1.2 0.9 0.6}
+set kneeDown {0.025 0.0 0.9 0.6}
 set termination {0.02 0.6}
 
-# The model's own edge as a pad: DIN steps at 1 ns, the gate at 1.2 ns, and
-# the pre-driver's edge comes at 1.3 ns with a 150 ps ramp after it
+# The model's own edge as a pad: DIN steps at 1 ns, the new driver's gate at
+# 1.2 ns and the old one's at 1.25 ns, and the new driver's ramp of 150 ps
+# starts at 1.3 ns
 proc model_data {direction} {
-    global pullUp pullDown termination
+    global kneeUp kneeDown termination
     if {$direction eq "rise"} {
-        lassign [model_wave $pullDown $pullUp $termination 4.5e-12 150e-12] waveTimes waveValues start
+        lassign [model_wave $kneeDown $kneeUp $termination 4.5e-12 150e-12 50e-12] waveTimes waveValues start
     } else {
-        lassign [model_wave $pullUp $pullDown $termination 4.5e-12 150e-12] waveTimes waveValues start
+        lassign [model_wave $kneeUp $kneeDown $termination 4.5e-12 150e-12 50e-12] waveTimes waveValues start
     }
     set times {}
     set din {}
     set gate {}
+    set oldGate {}
     set pad {}
     for {set step 0} {$step <= 4000} {incr step} {
         set t [expr {$step * 1e-12}]
         lappend times $t
         set up [expr {$t >= 1e-9 ? 1.2 : 0.0}]
-        set gateLow [expr {$t >= 1.2e-9 ? 1.2 : 0.0}]
+        set gateMoved [expr {$t >= 1.2e-9 ? 1.2 : 0.0}]
+        set oldGateMoved [expr {$t >= 1.25e-9 ? 1.2 : 0.0}]
         lappend din [expr {$direction eq "rise" ? $up : 1.2 - $up}]
-        lappend gate [expr {$direction eq "rise" ? 1.2 - $gateLow : $gateLow}]
+        lappend gate [expr {$direction eq "rise" ? 1.2 - $gateMoved : $gateMoved}]
+        lappend oldGate [expr {$direction eq "rise" ? 1.2 - $oldGateMoved : $oldGateMoved}]
         set since [expr {min($t - 1.3e-9, [lindex $waveTimes end])}]
-        lappend pad [expr {$since <= 0 ? $start : [sample $waveTimes $waveValues $since]}]
+        lappend pad [expr {$since <= [lindex $waveTimes 0] ? $start : [sample $waveTimes $waveValues $since]}]
     }
-    return [list $times $din $gate $pad]
+    return [list $times $din $gate $oldGate $pad]
 }
 
-test wave-1 {with no ramp the model's edge is an exponential} -body {
-    set edge [model_edge $pullDown $pullUp $termination 4.5e-12 0.0]
+test wave-1 {with a linear driver and no ramp the model's edge is an exponential} -body {
+    set edge [model_edge $pullDown $pullUp $termination 4.5e-12 1e-15 0.0]
     set tau [expr {4.5e-12 / 0.045}]
     list [dict get $edge direction] [near [dict get $edge delay] [expr {$tau * log(2)}] 0.5e-12] \
         [near [dict get $edge transition] [expr {$tau * log(4)}] 0.5e-12]
@@ -149,53 +171,74 @@ test wave-1 {with no ramp the model's edge is an exponential} -body {
 
 # Into an open load the pad follows exp(-g t^2 / (2 C ramp)) during the ramp
 test wave-2 {a ramp into an open load has the known 20, 50 and 80 % times} -body {
-    set edge [model_edge {0.0 0.0} {0.025 1.2} {1e-12 0.6} 1e-12 1e-9]
+    set edge [model_edge $pullDown $pullUp {1e-12 0.6} 1e-12 1e-9 0.0]
     set scale [expr {2.0 * 40e-12 * 1e-9}]
     list [near [dict get $edge t20] [expr {sqrt($scale * log(1 / 0.8))}] 0.5e-12] \
         [near [dict get $edge t50] [expr {sqrt($scale * log(2))}] 0.5e-12] \
         [near [dict get $edge t80] [expr {sqrt($scale * log(5))}] 0.5e-12]
 } -result {1 1 1}
 
-test wave-3 {a falling edge falls} -body {
-    dict get [model_edge $pullUp $pullDown $termination 4.5e-12 150e-12] direction
-} -result fall
+# With the old driver's ramp on top of the new one's, the drivers' source
+# moves linearly, and an open load lags it by one time constant of 40 ps
+test wave-3 {equal ramps of both drivers give the known 20, 50 and 80 % times} -body {
+    set edge [model_edge $pullDown $pullUp {1e-12 0.6} 1e-12 1e-9 1e-9]
+    list [near [dict get $edge t20] 240e-12 0.5e-12] [near [dict get $edge t50] 540e-12 0.5e-12] \
+        [near [dict get $edge t80] 840e-12 0.5e-12]
+} -result {1 1 1}
 
-test wave-4 {a garbled or missing conductance fails} -body {
-    list [catch {model_edge {0.025 x} $pullUp $termination 4.5e-12 0.0} message] $message \
-        [catch {model_edge {0.025} $pullUp $termination 4.5e-12 0.0} message] $message
-} -result {1 {'x' is not a number} 1 {old, new and load each need a conductance and a voltage}}
+# With no ramp into an open load the 20 to 80 % time of a saturating driver
+# is C R0 ln(sinh(0.8 V / knee) / sinh(0.2 V / knee)) for a swing V, where R0
+# is its resistance at no drop
+test wave-4 {a saturating driver's full swing has the known 20 to 80 % time} -body {
+    set edge [model_edge $kneeUp $kneeDown {1e-12 0.6} 1e-12 1e-15 0.0]
+    set u [expr {0.6 / 0.9}]
+    set r0 [expr {40.0 * tanh($u) / $u}]
+    list [dict get $edge direction] \
+        [near [dict get $edge transition] [expr {1e-12 * $r0 * log(sinh(0.96 / 0.9) / sinh(0.24 / 0.9))}] 0.5e-12]
+} -result {fall 1}
+
+test wave-5 {a garbled or missing driver figure fails} -body {
+    list [catch {model_edge {0.025 x 1e6 0.6} $pullUp $termination 4.5e-12 1e-15 0.0} message] $message \
+        [catch {model_edge {0.025 0.0} $pullUp $termination 4.5e-12 1e-15 0.0} message] $message
+} -result {1 {'x' is not a number} 1 {old and new need a conductance, a voltage, a knee and half; load a conductance and a voltage}}
 
 test ramp-1 {the ramp of a model edge is found again from its 20 to 80 % time} -body {
-    set transition [dict get [model_edge $pullDown $pullUp $termination 4.5e-12 150e-12] transition]
-    near [ramp_fit $pullDown $pullUp $termination 4.5e-12 $transition] 150e-12 0.1e-12
+    set transition [dict get [model_edge $kneeDown $kneeUp $termination 4.5e-12 150e-12 50e-12] transition]
+    near [ramp_fit $kneeDown $kneeUp $termination 4.5e-12 50e-12 $transition] 150e-12 0.1e-12
 } -result 1
 
-test ramp-2 {an edge faster than the model with no ramp fails} -body {
-    ramp_fit $pullDown $pullUp $termination 4.5e-12 100e-12
+test ramp-2 {a ramp shorter than a long lag is not taken} -body {
+    set transition [dict get [model_edge $kneeUp $kneeDown $termination 4.5e-12 230e-12 125e-12] transition]
+    near [ramp_fit $kneeUp $kneeDown $termination 4.5e-12 125e-12 $transition] 230e-12 0.1e-12
+} -result 1
+
+test ramp-3 {an edge faster than the model with no ramp fails} -body {
+    ramp_fit $pullDown $pullUp $termination 4.5e-12 0.0 100e-12
 } -returnCodes error -match glob -result {a 20 to 80 % time of 100e-12 s is shorter than *}
 
-test edge-1 {a rising edge gives its ramp, gate delay and pre-driver delay} -body {
-    lassign [model_data rise] times din gate pad
-    set fit [edge_fit $times $din $gate $pad 1.2 0.5e-9 3.9e-9 rise $pullDown $pullUp $termination 4.5e-12]
-    list [near [dict get $fit ramp] 150e-12 2e-12] [near [dict get $fit gate] 0.2e-9 2e-12] \
+test edge-1 {a rising edge gives its ramp, lag, gate delay and pre-driver delay} -body {
+    lassign [model_data rise] times din gate oldGate pad
+    set fit [edge_fit $times $din $gate $oldGate $pad 1.2 0.5e-9 3.9e-9 rise $kneeDown $kneeUp $termination 4.5e-12]
+    list [near [dict get $fit ramp] 150e-12 2e-12] [near [dict get $fit lag] 50e-12 2e-12] \
+        [near [dict get $fit gate] 0.2e-9 2e-12] [near [dict get $fit pre] 0.3e-9 2e-12]
+} -result {1 1 1 1}
+
+test edge-2 {a falling edge gives the same figures} -body {
+    lassign [model_data fall] times din gate oldGate pad
+    set fit [edge_fit $times $din $gate $oldGate $pad 1.2 0.5e-9 3.9e-9 fall $kneeUp $kneeDown $termination 4.5e-12]
+    list [near [dict get $fit ramp] 150e-12 2e-12] [near [dict get $fit lag] 50e-12 2e-12] \
         [near [dict get $fit pre] 0.3e-9 2e-12]
 } -result {1 1 1}
 
-test edge-2 {a falling edge gives the same figures} -body {
-    lassign [model_data fall] times din gate pad
-    set fit [edge_fit $times $din $gate $pad 1.2 0.5e-9 3.9e-9 fall $pullUp $pullDown $termination 4.5e-12]
-    list [near [dict get $fit ramp] 150e-12 2e-12] [near [dict get $fit pre] 0.3e-9 2e-12]
-} -result {1 1}
-
 test edge-3 {a falling edge read as a rising one fails} -body {
-    lassign [model_data fall] times din gate pad
-    edge_fit $times $din $gate $pad 1.2 0.5e-9 3.9e-9 rise $pullDown $pullUp $termination 4.5e-12
+    lassign [model_data fall] times din gate oldGate pad
+    edge_fit $times $din $gate $oldGate $pad 1.2 0.5e-9 3.9e-9 rise $kneeDown $kneeUp $termination 4.5e-12
 } -returnCodes error -result {pad does not rise between 0.5e-9 and 3.9e-9}
 
 test edge-4 {drivers given the wrong way round fail} -body {
-    lassign [model_data rise] times din gate pad
-    edge_fit $times $din $gate $pad 1.2 0.5e-9 3.9e-9 rise $pullUp $pullDown $termination 4.5e-12
-} -returnCodes error -result {the drivers give a fall where the pad must rise}
+    lassign [model_data rise] times din gate oldGate pad
+    edge_fit $times $din $gate $oldGate $pad 1.2 0.5e-9 3.9e-9 rise $kneeUp $kneeDown $termination 4.5e-12
+} -returnCodes error -result {the drivers give the other edge where the pad must rise}
 
 test times-1 {a rising edge gives its delay from DIN and its 20 to 80 % time} -body {
     lassign [edge_data rise] times din gate pad
@@ -281,10 +324,10 @@ test model-3 {the model's edges into 3 pF and 50 ohm follow the fit's stepping o
     set log [model_run [file join $root tests cases model_params.txt]]
     regexp {model_rise_ps = (\S+)} $log -> rise
     regexp {model_fall_ps = (\S+)} $log -> fall
-    set pullUp [list [expr {1 / (0.25 + 1 / 24.375e-3)}] 1.2]
-    set pullDown [list [expr {1 / (0.2 + 1 / 24.375e-3)}] 0.0]
-    set expectRise [expr {200 + 1e12 * [dict get [model_edge $pullDown $pullUp {0.02 0.6} 4.5e-12 100e-12] delay]}]
-    set expectFall [expr {200 + 1e12 * [dict get [model_edge $pullUp $pullDown {0.02 0.6} 4.5e-12 100e-12] delay]}]
+    set up [list [expr {1 / (0.25 + 1 / 24.375e-3)}] 1.2 0.9 0.6]
+    set down [list [expr {1 / (0.2 + 1 / 24.375e-3)}] 0.0 0.8 0.6]
+    set expectRise [expr {200 + 1e12 * [dict get [model_edge $down $up {0.02 0.6} 4.5e-12 100e-12 0.0] delay]}]
+    set expectFall [expr {200 + 1e12 * [dict get [model_edge $up $down {0.02 0.6} 4.5e-12 100e-12 100e-12] delay]}]
     list [near $rise $expectRise 2] [near $fall $expectFall 2]
 } -result {1 1}
 

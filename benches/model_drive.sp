@@ -1,4 +1,4 @@
-ESCAL model fit: pad capacitance at VDD/2 with the pull-up and with the pull-down on
+ESCAL model fit: pad capacitance at VDD/2, and driver current at VDD/2 and at full swing, pull-up and pull-down
 .include $ROOT/circuits/escal_pad.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -8,9 +8,10 @@ rsup vsup vdd 0.05
 vgnd vss 0 0
 
 * codes, data and enable from kit buffers
+.param din_high=1 pad_level=0.5
 .param bit(code, k) = floor(code / 2**k) - 2 * floor(code / 2**(k + 1))
 vbench vddb 0 {vdd}
-vdin dins 0 {vdd}
+vdin dins 0 {din_high * vdd}
 voe oes 0 {vdd}
 xbdin din dins vddb vss sg13g2_buf_1
 xboe oe oes vddb vss sg13g2_buf_1
@@ -35,8 +36,8 @@ xbpd2 pd2 pd2s vddb vss sg13g2_buf_1
 xbpd3 pd3 pd3s vddb vss sg13g2_buf_1
 xbpd4 pd4 pd4s vddb vss sg13g2_buf_1
 
-* pad held at VDD/2 with no series resistance, bond pad estimate
-vpad pad 0 dc {vdd/2} ac 1
+* pad held with no series resistance, bond pad estimate
+vpad pad 0 dc {pad_level * vdd} ac 1
 cpad pad vss 0.2p
 
 xpad pad din oe pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 dout vdd vss escal_pad
@@ -44,7 +45,10 @@ xpad pad din oe pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 dout vdd vss escal_pad
 .control
 set num_threads=1
 
-* pull-up: DIN high
+* Each analysis has its plot of its own, so every figure is printed where it
+* is taken.
+
+* pull-up: DIN high, PAD at VDD/2 and at VSS
 ac lin 1 100e6 100e6
 let pad_pu_f = imag(-i(vpad)) / (2 * pi * 100e6)
 if pad_pu_f le 0
@@ -52,15 +56,49 @@ if pad_pu_f le 0
 else
   print pad_pu_f
 end
+op
+let pu_half_a = i(vpad)
+if pu_half_a le 0
+  echo "error: the pull-up carries no current at VDD/2"
+else
+  print pu_half_a
+end
+alterparam pad_level = 0
+reset
+op
+let pu_full_a = i(vpad)
+if pu_full_a le 0
+  echo "error: the pull-up carries no current at full swing"
+else
+  print pu_full_a
+end
 
-* pull-down: DIN low
-alter vdin dc = 0
+* pull-down: DIN low, PAD at VDD/2 and at VDD
+alterparam din_high = 0
+alterparam pad_level = 0.5
+reset
 ac lin 1 100e6 100e6
 let pad_pd_f = imag(-i(vpad)) / (2 * pi * 100e6)
 if pad_pd_f le 0
   echo "error: the pad shows no capacitance with the pull-down on"
 else
   print pad_pd_f
+end
+op
+let pd_half_a = -i(vpad)
+if pd_half_a le 0
+  echo "error: the pull-down carries no current at VDD/2"
+else
+  print pd_half_a
+end
+alterparam pad_level = 1
+reset
+op
+let pd_full_a = -i(vpad)
+if pd_full_a le 0
+  echo "error: the pull-down carries no current at full swing"
+else
+  print pd_full_a
 end
 .endc
 .end
