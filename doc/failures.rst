@@ -119,25 +119,28 @@ gave 529 and 531 ps against 524 and 534 ps (``signoff sim signoff/escal.toml
 model --corner tt``, schematic with the extracted stage; the model rounds to
 its 1 ps step).
 
-
 Model edges slow into open loads
 --------------------------------
 
 The first model took its pad capacitance from the 20 % to 80 % time of one
 edge into 3 pF and 50 ohm, which gave 2.0 pF (fast_cold) to 3.9 pF (slow)
 where an AC analysis of the pad shows about 1.5 pF. The extra capacitance
-stood in for the legs' gates, which turn the driver on along their own slope
-over 110 ps to 280 ps. Into other loads the model then missed: its rising edge
-into 1 pF open at slow had a 20 % to 80 % time of 282 ps against 172 ps for
-the transistors, and its falling edge into 1 pF and 50 ohm at tt 111 ps
-against 135 ps (``make model-loads``, model against the transistors with the
-extracted stage). The fit now takes the pad capacitance from an AC analysis at
-VDD/2, and the model turns the new driver on along a linear ramp of its
-conductance whose length the fit takes from the same 3 pF edge. 59 of the 60
-figures of ``make model-loads`` now lie within 10 % or 10 ps. The rising edge
-into 1 pF open at slow is still 15 % slow (197 ps against 172 ps), because
-the driver's current saturates over a full swing at 1.08 V. A saturating
-driver fixed that edge in a scratch script that steps the model's equations
-against the same transistor figures, but left the falling edges into open
-loads up to 10 % fast, since there the pull-up's gates cross VDD/2 90 ps to
-200 ps after the pull-down's. The model keeps the linear driver.
+stood in for the legs' gates, which turn the driver on along their own slope.
+Into other loads the model then missed: its rising edge into 1 pF open at
+slow had a 20 % to 80 % time of 282 ps against 172 ps for the transistors,
+and its falling edge into 1 pF and 50 ohm at tt 111 ps against 135 ps
+(``make model-loads``, model against the transistors with the extracted
+stage).
+
+Taking the capacitance from the AC analysis and turning the new driver on
+along a linear ramp of its conductance brought 59 of the 60 figures within
+10 % or 10 ps, but the rising edge into 1 pF open at slow stayed 15 % slow.
+Two more effects showed in the waveforms. At 1.08 V the drivers' current
+saturates over a full swing (the pull-up gives 1.36 times its VDD/2 current
+at full swing, not 2), and on a falling edge the pull-up's gates cross VDD/2
+90 ps (fast) to 200 ps (slow) after the pull-down's, so both drivers conduct
+for a while. The model's driver current now saturates as tanh of its drop
+over a knee voltage that the fit takes from the current at full swing, and
+the old driver turns off along the same ramp, ending one lag after the new
+driver starts, with the lag read from the legs' gates. All 60 figures then
+lay within 8 % (``make model-loads``).
