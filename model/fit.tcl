@@ -287,11 +287,11 @@ proc ramp_fit {old new load farad lag transition} {
     return [expr {0.5 * ($low + $high)}]
 }
 
-# One edge, in seconds. The lag is the time from the new driver's largest
-# leg gate to the old driver's crossing VDD/2. The ramp gives the model the
-# pad's 20 % to 80 % time, and the pre-driver delay puts the model's 50 %
-# point on the pad's. The ramp stands for the legs' gates, which turn the
-# drivers on and off along their own slope.
+# One edge, in seconds. The lag runs from the new driver's gate crossing
+# VDD/2 to the old driver's, each the gate of its largest leg. The ramp gives
+# the model the pad's 20 % to 80 % time, and the pre-driver delay puts the
+# model's 50 % point on the pad's. The ramp stands for the legs' gates, which
+# turn the drivers on and off along their own slope.
 proc edge_fit {times din gate oldGate pad vdd start settled direction old new load farad} {
     set edge [edge_times $times $din $pad $vdd $start $settled $direction]
     set gateDirection [expr {$direction eq "rise" ? "fall" : "rise"}]
