@@ -3,11 +3,7 @@
 
 set root [pwd]
 source [file join $root model fit.tcl]
-
-proc fail {message} {
-    puts stderr "model.tcl: $message"
-    exit 1
-}
+source [file join $root benches decks.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_RZQ PDK_ROOT} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -17,65 +13,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set rzq $env(SIGNOFF_RZQ)
-
-# Run one deck of benches/ with the corner's header, cells and parameters,
-# and return what it printed as a dict
-proc run_deck {deck name {parameters {}}} {
-    global dir root env
-    set channel [open [file join $root benches $deck] r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set text [list [lindex $lines 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
-    dict for {key value} $parameters {
-        lappend text ".param $key=$value"
-    }
-    # ngspice lowers the case of names it reads, so the bench's own include
-    # files are copied in with the project's path put in
-    foreach line [lrange $lines 1 end] {
-        set line [string map [list {$ROOT} $root {$PDK_ROOT} $env(PDK_ROOT)] $line]
-        if {[regexp {^\.include\s+(\S+/benches/\S+)$} $line -> path]} {
-            set channel [open $path r]
-            set line [string map [list {$ROOT} $root] [read $channel]]
-            close $channel
-        }
-        lappend text $line
-    }
-    set channel [open [file join $dir $name.sp] w]
-    puts $channel [join $text \n]
-    close $channel
-
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b $name.sp >& $name.log} message]
-    cd $here
-    if {$status} {
-        fail "$name: ngspice failed ($message), see $dir/$name.log"
-    }
-    set channel [open [file join $dir $name.log] r]
-    set log [read $channel]
-    close $channel
-    if {[regexp -line {^.*(error|Error|ERROR).*$} $log line]} {
-        fail "$name: $line"
-    }
-    set printed [dict create]
-    foreach {-> key value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)\s*$} $log] {
-        dict set printed $key $value
-    }
-    return $printed
-}
-
-proc need {printed keys name} {
-    foreach key $keys {
-        if {![dict exists $printed $key] || ![is_number [dict get $printed $key]]} {
-            fail "$name printed no $key"
-        }
-    }
-}
-
-proc say {name value {format %.6g}} {
-    puts "$name = [format $format $value]"
-}
 
 set bits {0 1 2 3 4}
 
@@ -253,6 +190,21 @@ proc nearest_code {legs rail} {
 }
 set edgePu [nearest_code $puLegs [dict get $parameters pu_rail_ohm]]
 set edgePd [nearest_code $pdLegs [dict get $parameters pd_rail_ohm]]
+
+# Pad capacitance at VDD/2, the mean of the two drivers' states, and each
+# driver's knee from its current at full swing
+set printed [run_deck model_drive.sp drive [dict create pu_code $edgePu pd_code $edgePd]]
+need $printed {pad_pu_f pad_pd_f pu_half_a pu_full_a pd_half_a pd_full_a} drive
+dict set parameters pad_f [expr {0.5 * ([dict get $printed pad_pu_f] + [dict get $printed pad_pd_f])}]
+if {[catch {
+    dict set parameters pu_knee_v [knee_from_ratio [expr {[dict get $printed pu_full_a] / [dict get $printed pu_half_a]}] \
+        [expr {$vdd / 2}]]
+    dict set parameters pd_knee_v [knee_from_ratio [expr {[dict get $printed pd_full_a] / [dict get $printed pd_half_a]}] \
+        [expr {$vdd / 2}]]
+} message]} {
+    fail "drive: $message"
+}
+
 run_deck model_edges.sp edges [dict create pu_code $edgePu pd_code $edgePd]
 set wanted {v(din) v(pad) v(vdd)}
 foreach bit {0 1 2 3 4 5} {
@@ -262,28 +214,37 @@ if {[catch {read_wrdata [file join $dir edges.dat] $wanted} data]} {
     fail "edges: $data"
 }
 # the largest leg that the code turns on
-set puGate v(xpad.pug[expr {int(log($edgePu) / log(2))}])
-set pdGate v(xpad.pdg[expr {int(log($edgePd) / log(2))}])
+set puGate [dict get $data v(xpad.pug[expr {int(log($edgePu) / log(2))}])]
+set pdGate [dict get $data v(xpad.pdg[expr {int(log($edgePd) / log(2))}])]
 set times [dict get $data time]
+set pullUp [list [expr {1.0 / ([dict get $parameters pu_rail_ohm] + 1.0 / [code_conductance $puLegs $edgePu])}] $vdd \
+    [dict get $parameters pu_knee_v] [expr {$vdd / 2}]]
+set pullDown [list [expr {1.0 / ([dict get $parameters pd_rail_ohm] + 1.0 / [code_conductance $pdLegs $edgePd])}] 0.0 \
+    [dict get $parameters pd_knee_v] [expr {$vdd / 2}]]
+set load [list [expr {1.0 / 50}] [expr {$vdd / 2}]]
+set farad [expr {3e-12 + [dict get $parameters pad_f]}]
 if {[catch {
-    set rise [edge_fit $times [dict get $data v(din)] [dict get $data $puGate] [dict get $data v(pad)] $vdd 4.5e-9 14.5e-9 rise]
-    set fall [edge_fit $times [dict get $data v(din)] [dict get $data $pdGate] [dict get $data v(pad)] $vdd 14.5e-9 24.5e-9 fall]
+    set rise [edge_fit $times [dict get $data v(din)] $puGate $pdGate [dict get $data v(pad)] $vdd \
+        4.5e-9 14.5e-9 rise $pullDown $pullUp $load $farad]
+    set fall [edge_fit $times [dict get $data v(din)] $pdGate $puGate [dict get $data v(pad)] $vdd \
+        14.5e-9 24.5e-9 fall $pullUp $pullDown $load $farad]
 } message]} {
     fail "edges: $message"
 }
-set load 50.0
-set loadCapacitance 3e-12
-set puTotal [expr {1.0 / ([dict get $parameters pu_rail_ohm] + 1.0 / [code_conductance $puLegs $edgePu]) + 1.0 / $load}]
-set pdTotal [expr {1.0 / ([dict get $parameters pd_rail_ohm] + 1.0 / [code_conductance $pdLegs $edgePd]) + 1.0 / $load}]
-dict set parameters pre_rise_ns [expr {1e9 * [dict get $rise pre]}]
-dict set parameters pre_fall_ns [expr {1e9 * [dict get $fall pre]}]
-dict set parameters pad_f [expr {0.5 * ([dict get $rise tau] * $puTotal + [dict get $fall tau] * $pdTotal) - $loadCapacitance}]
-if {!([dict get $parameters pad_f] > 0)} {
-    fail "edges: pad capacitance [dict get $parameters pad_f] F is not positive"
+foreach edge {rise fall} {
+    foreach key {pre ramp lag} {
+        dict set parameters ${key}_${edge}_ns [expr {1e9 * [dict get [set $edge] $key]}]
+    }
 }
 say pad_pf [expr {1e12 * [dict get $parameters pad_f]}]
 say gate_rise_ps [expr {1e12 * [dict get $rise gate]}]
 say gate_fall_ps [expr {1e12 * [dict get $fall gate]}]
+say pu_knee_v [dict get $parameters pu_knee_v]
+say pd_knee_v [dict get $parameters pd_knee_v]
+say ramp_rise_ps [expr {1e12 * [dict get $rise ramp]}]
+say ramp_fall_ps [expr {1e12 * [dict get $fall ramp]}]
+say lag_rise_ps [expr {1e12 * [dict get $rise lag]}]
+say lag_fall_ps [expr {1e12 * [dict get $fall lag]}]
 say rise_ps [expr {1e12 * [dict get $rise delay]}]
 say fall_ps [expr {1e12 * [dict get $fall delay]}]
 

@@ -112,28 +112,205 @@ proc trip_point {references decisions} {
     return [expr {0.5 * ([lindex $references [expr {$first - 1}]] + [lindex $references $first])}]
 }
 
-# One edge, in seconds: the pad's time constant from its 20 % to 80 % time,
-# and the pre-driver delay that puts the model's 50 % point on the pad's.
-# That delay is longer than DIN to the leg's gate, because the driver turns
-# on along the gate's own slope.
-proc edge_fit {times din gate pad vdd start settled direction} {
+# Timing of one pad edge, in seconds: DIN at VDD/2 and the pad at 20, 50 and
+# 80 % of its way from its level at start to its level at settled
+proc edge_times {times din pad vdd start settled direction} {
+    if {$direction ni {rise fall}} {
+        error "direction '$direction' is neither rise nor fall"
+    }
+    if {[llength $din] != [llength $times] || [llength $pad] != [llength $times]} {
+        error "DIN, pad and time differ in length"
+    }
+    foreach value [concat $times $din $pad] {
+        if {![is_number $value]} {
+            error "'$value' is not a number"
+        }
+    }
     set low [sample $times $pad $start]
     set high [sample $times $pad $settled]
     if {$direction eq "rise" ? !($high > $low) : !($high < $low)} {
         error "pad does not $direction between $start and $settled"
     }
+    set edge [dict create din [crossing $times $din [expr {$vdd / 2}] $direction $start]]
+    foreach percent {20 50 80} {
+        dict set edge t$percent [crossing $times $pad [expr {$low + $percent / 100.0 * ($high - $low)}] $direction $start]
+    }
+    dict set edge delay [expr {[dict get $edge t50] - [dict get $edge din]}]
+    dict set edge transition [expr {[dict get $edge t80] - [dict get $edge t20]}]
+    return $edge
+}
+
+# Knee voltage of a driver whose current saturates as tanh(Vds / knee), from
+# its current at a drop of 2 * half over its current at a drop of half. The
+# ratio is 2 for a resistor and falls toward 1 as the driver saturates.
+proc knee_from_ratio {ratio half} {
+    if {![is_number $ratio] || !($ratio > 1.0 && $ratio < 2.0)} {
+        error "a full-swing current ratio of $ratio lies outside 1 to 2"
+    }
+    set x [expr {sqrt(2.0 / $ratio - 1.0)}]
+    return [expr {$half / (0.5 * log((1.0 + $x) / (1.0 - $x)))}]
+}
+
+# Conductance of a driver at a drop of vds. A driver holds its conductance at
+# a drop of half, the voltage behind it, its knee and half.
+proc driver_siemens {driver vds} {
+    lassign $driver siemens volt knee half
+    set x [expr {abs($vds) / $knee}]
+    set y [expr {$half / $knee}]
+    return [expr {$siemens * ($x > 1e-9 ? tanh($x) / $x : 1.0) / (tanh($y) / $y)}]
+}
+
+# Level where drivers fully on and the load balance, by bisection
+proc settled_level {drivers load} {
+    lassign $load loadSiemens loadVolt
+    set low $loadVolt
+    set high $loadVolt
+    foreach driver $drivers {
+        set low [expr {min($low, [lindex $driver 1])}]
+        set high [expr {max($high, [lindex $driver 1])}]
+    }
+    for {set k 0} {$k < 60} {incr k} {
+        set v [expr {0.5 * ($low + $high)}]
+        set current [expr {$loadSiemens * ($loadVolt - $v)}]
+        foreach driver $drivers {
+            set drop [expr {[lindex $driver 1] - $v}]
+            set current [expr {$current + [driver_siemens $driver $drop] * $drop}]
+        }
+        if {$current > 0} {
+            set low $v
+        } else {
+            set high $v
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# Model edge, stepped as the model's pad node steps it. From t = 0 the new
+# driver turns on along a linear ramp of its conductance, and the old one
+# turns off along a ramp of the same length that ends at t = lag. Old and new
+# are drivers as for driver_siemens, load holds a conductance and the voltage
+# behind it, and farad holds pad and load. Returns times and values in
+# seconds and volts, and the levels before and after the edge.
+proc model_wave {old new load farad ramp lag {step 0.2e-12}} {
+    if {[llength $old] != 4 || [llength $new] != 4 || [llength $load] != 2} {
+        error "old and new need a conductance, a voltage, a knee and half; load a conductance and a voltage"
+    }
+    foreach value [concat $old $new $load [list $farad $ramp $lag $step]] {
+        if {![is_number $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    foreach driver [list $old $new] {
+        lassign $driver siemens volt knee half
+        if {!($siemens > 0) || !($knee > 0) || !($half > 0)} {
+            error "a driver's conductance, knee and half must be positive"
+        }
+    }
+    lassign $load loadSiemens loadVolt
+    if {!($loadSiemens > 0) || !($farad > 0) || !($ramp > 0) || !($step > 0)} {
+        error "load conductance, capacitance, ramp and step must be positive"
+    }
+    set start [settled_level [list $old] $load]
+    set end [settled_level [list $new] $load]
+    set oldVolt [lindex $old 1]
+    set newVolt [lindex $new 1]
+
+    # 80 % comes well before ten time constants past both ramps
+    set first [expr {min(0.0, $lag - $ramp)}]
+    set stop [expr {max($ramp, $lag) + 10.0 * $farad / ([driver_siemens $new [expr {$newVolt - $end}]] + $loadSiemens)}]
+    set times [list $first]
+    set values [list $start]
+    set v $start
+    for {set k 1} {$first + $k * $step <= $stop} {incr k} {
+        set t [expr {$first + $k * $step}]
+        set middle [expr {$t - 0.5 * $step}]
+        set newShare [expr {max(0.0, min(1.0, $middle / $ramp))}]
+        set oldShare [expr {max(0.0, min(1.0, ($lag - $middle) / $ramp))}]
+        set newSiemens [expr {$newShare * [driver_siemens $new [expr {$newVolt - $v}]]}]
+        set oldSiemens [expr {$oldShare * [driver_siemens $old [expr {$oldVolt - $v}]]}]
+        set siemens [expr {$newSiemens + $oldSiemens + $loadSiemens}]
+        set source [expr {($newSiemens * $newVolt + $oldSiemens * $oldVolt + $loadSiemens * $loadVolt) / $siemens}]
+        set v [expr {$source + ($v - $source) * exp(-$step * $siemens / $farad)}]
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values $start $end]
+}
+
+# Delay from the new driver's ramp start to 50 %, and 20 % to 80 % time, of
+# the model's edge, in seconds
+proc model_edge {old new load farad ramp lag} {
+    lassign [model_wave $old $new $load $farad $ramp $lag] times values start end
+    if {$start == $end} {
+        error "the edge has no swing"
+    }
+    set direction [expr {$end > $start ? "rise" : "fall"}]
+    set edge [dict create direction $direction]
+    foreach percent {20 50 80} {
+        dict set edge t$percent [crossing $times $values [expr {$start + $percent / 100.0 * ($end - $start)}] \
+            $direction [lindex $times 0]]
+    }
+    dict set edge delay [dict get $edge t50]
+    dict set edge transition [expr {[dict get $edge t80] - [dict get $edge t20]}]
+    return $edge
+}
+
+# Ramp that gives the model's edge a 20 % to 80 % time of transition, found
+# by bisection. The search starts at a ramp as long as the lag, because a
+# shorter one leaves both drivers fully on for a while, and there the time
+# does not grow with the ramp.
+proc ramp_fit {old new load farad lag transition} {
+    if {![is_number $transition] || ![is_number $lag]} {
+        error "'$transition' or '$lag' is not a number"
+    }
+    set low [expr {max($lag, 1e-15)}]
+    set shortest [dict get [model_edge $old $new $load $farad $low $lag] transition]
+    if {$transition < $shortest} {
+        error "a 20 to 80 % time of $transition s is shorter than the model's [format %.4g $shortest] s\
+            with the shortest ramp"
+    }
+    set high [expr {max($transition, 2.0 * $low)}]
+    for {set doubling 0} {[dict get [model_edge $old $new $load $farad $high $lag] transition] < $transition} {incr doubling} {
+        if {$doubling == 10} {
+            error "no ramp up to $high s gives a 20 to 80 % time of $transition s"
+        }
+        set high [expr {2.0 * $high}]
+    }
+    for {set k 0} {$k < 30} {incr k} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[dict get [model_edge $old $new $load $farad $middle $lag] transition] < $transition} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# One edge, in seconds. The lag runs from the new driver's gate crossing
+# VDD/2 to the old driver's, each the gate of its largest leg. The ramp gives
+# the model the pad's 20 % to 80 % time, and the pre-driver delay puts the
+# model's 50 % point on the pad's. The ramp stands for the legs' gates, which
+# turn the drivers on and off along their own slope.
+proc edge_fit {times din gate oldGate pad vdd start settled direction old new load farad} {
+    set edge [edge_times $times $din $pad $vdd $start $settled $direction]
     set gateDirection [expr {$direction eq "rise" ? "fall" : "rise"}]
-    set tDin [crossing $times $din [expr {$vdd / 2}] $direction $start]
     set tGate [crossing $times $gate [expr {$vdd / 2}] $gateDirection $start]
-    set t20 [crossing $times $pad [expr {$low + 0.2 * ($high - $low)}] $direction $start]
-    set t50 [crossing $times $pad [expr {$low + 0.5 * ($high - $low)}] $direction $start]
-    set t80 [crossing $times $pad [expr {$low + 0.8 * ($high - $low)}] $direction $start]
-    if {!($tGate > $tDin)} {
+    set tOldGate [crossing $times $oldGate [expr {$vdd / 2}] $gateDirection $start]
+    if {!($tGate > [dict get $edge din]) || !($tOldGate > [dict get $edge din])} {
         error "gate switches before DIN"
     }
-    set tau [expr {($t80 - $t20) / log(4)}]
-    return [dict create pre [expr {$t50 - $tDin - $tau * log(2)}] gate [expr {$tGate - $tDin}] tau $tau \
-        delay [expr {$t50 - $tDin}]]
+    set lag [expr {$tOldGate - $tGate}]
+    if {[settled_level [list $new] $load] > [settled_level [list $old] $load] ? $direction ne "rise" : $direction ne "fall"} {
+        error "the drivers give the other edge where the pad must $direction"
+    }
+    set ramp [ramp_fit $old $new $load $farad $lag [dict get $edge transition]]
+    set pre [expr {[dict get $edge delay] - [dict get [model_edge $old $new $load $farad $ramp $lag] delay]}]
+    if {!($pre + min(0.0, $lag - $ramp) > 0)} {
+        error "the drivers would move [format %.4g [expr {-$pre - min(0.0, $lag - $ramp)}]] s before DIN"
+    }
+    return [dict create pre $pre ramp $ramp lag $lag gate [expr {$tGate - [dict get $edge din]}] \
+        delay [dict get $edge delay] transition [dict get $edge transition]]
 }
 
 # Relative error in percent against the reference b
@@ -160,7 +337,8 @@ proc worst {args} {
 proc write_params {path header parameters} {
     set names {vdd rzq pu_leg0_s pu_leg1_s pu_leg2_s pu_leg3_s pu_leg4_s pd_leg0_s pd_leg1_s pd_leg2_s
                pd_leg3_s pd_leg4_s pu_half_s pd_half_s pu_rail_ohm pd_rail_ohm pu_finger_s pd_finger_s
-               pd_half_finger_s vos_pd_v vos_pu_v pre_rise_ns pre_fall_ns pad_f}
+               pd_half_finger_s vos_pd_v vos_pu_v pu_knee_v pd_knee_v pre_rise_ns pre_fall_ns ramp_rise_ns ramp_fall_ns lag_rise_ns
+               lag_fall_ns pad_f}
     set lines [list "# $header"]
     foreach name $names {
         if {![dict exists $parameters $name] || ![is_number [dict get $parameters $name]]} {

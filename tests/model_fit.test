@@ -109,23 +109,170 @@ proc edge_data {direction} {
     return [list $times $din $gate $pad]
 }
 
-test edge-1 {a rising edge gives its time constant, gate delay and pre-driver delay} -body {
-    lassign [edge_data rise] times din gate pad
-    set fit [edge_fit $times $din $gate $pad 1.2 0.5e-9 9e-9 rise]
-    list [near [dict get $fit tau] 100e-12 1e-12] [near [dict get $fit gate] 0.3e-9 2e-12] \
-        [near [dict get $fit pre] 0.4e-9 2e-12] [near [dict get $fit delay] [expr {0.4e-9 + 100e-12 * log(2)}] 2e-12]
+# Knees and driver conductance
+test knee-1 {a knee is found again from the current ratio it gives} -body {
+    set ratio [expr {tanh(1.2 / 0.9) / tanh(0.6 / 0.9)}]
+    near [knee_from_ratio $ratio 0.6] 0.9 1e-9
+} -result 1
+
+test knee-2 {a resistor's ratio of 2, or a garbled ratio, fails} -body {
+    list [catch {knee_from_ratio 2.0 0.6} message] $message [catch {knee_from_ratio 1.5x 0.6}]
+} -result {1 {a full-swing current ratio of 2.0 lies outside 1 to 2} 1}
+
+test driver-1 {a driver has its conductance at half and saturates beyond} -body {
+    set driver {0.025 1.2 0.9 0.6}
+    list [near [driver_siemens $driver 0.6] 0.025 1e-12] \
+        [near [expr {[driver_siemens $driver 1.2] * 1.2 / (0.025 * 0.6)}] [expr {tanh(1.2 / 0.9) / tanh(0.6 / 0.9)}] 1e-9]
+} -result {1 1}
+
+# Drivers of 40 ohm, linear or with a 0.9 V knee, and 50 ohm to VDD/2 into 4.5 pF
+set pullUp {0.025 1.2 1e6 0.6}
+set pullDown {0.025 0.0 1e6 0.6}
+set kneeUp {0.025 1.2 0.9 0.6}
+set kneeDown {0.025 0.0 0.9 0.6}
+set termination {0.02 0.6}
+
+# The model's own edge as a pad: DIN steps at 1 ns, the new driver's gate at
+# 1.2 ns and the old one's at 1.25 ns, and the new driver's ramp of 150 ps
+# starts at 1.3 ns
+proc model_data {direction} {
+    global kneeUp kneeDown termination
+    if {$direction eq "rise"} {
+        lassign [model_wave $kneeDown $kneeUp $termination 4.5e-12 150e-12 50e-12] waveTimes waveValues start
+    } else {
+        lassign [model_wave $kneeUp $kneeDown $termination 4.5e-12 150e-12 50e-12] waveTimes waveValues start
+    }
+    set times {}
+    set din {}
+    set gate {}
+    set oldGate {}
+    set pad {}
+    for {set step 0} {$step <= 4000} {incr step} {
+        set t [expr {$step * 1e-12}]
+        lappend times $t
+        set up [expr {$t >= 1e-9 ? 1.2 : 0.0}]
+        set gateMoved [expr {$t >= 1.2e-9 ? 1.2 : 0.0}]
+        set oldGateMoved [expr {$t >= 1.25e-9 ? 1.2 : 0.0}]
+        lappend din [expr {$direction eq "rise" ? $up : 1.2 - $up}]
+        lappend gate [expr {$direction eq "rise" ? 1.2 - $gateMoved : $gateMoved}]
+        lappend oldGate [expr {$direction eq "rise" ? 1.2 - $oldGateMoved : $oldGateMoved}]
+        set since [expr {min($t - 1.3e-9, [lindex $waveTimes end])}]
+        lappend pad [expr {$since <= [lindex $waveTimes 0] ? $start : [sample $waveTimes $waveValues $since]}]
+    }
+    return [list $times $din $gate $oldGate $pad]
+}
+
+test wave-1 {with a linear driver and no ramp the model's edge is an exponential} -body {
+    set edge [model_edge $pullDown $pullUp $termination 4.5e-12 1e-15 0.0]
+    set tau [expr {4.5e-12 / 0.045}]
+    list [dict get $edge direction] [near [dict get $edge delay] [expr {$tau * log(2)}] 0.5e-12] \
+        [near [dict get $edge transition] [expr {$tau * log(4)}] 0.5e-12]
+} -result {rise 1 1}
+
+# Into an open load the pad follows exp(-g t^2 / (2 C ramp)) during the ramp
+test wave-2 {a ramp into an open load has the known 20, 50 and 80 % times} -body {
+    set edge [model_edge $pullDown $pullUp {1e-12 0.6} 1e-12 1e-9 0.0]
+    set scale [expr {2.0 * 40e-12 * 1e-9}]
+    list [near [dict get $edge t20] [expr {sqrt($scale * log(1 / 0.8))}] 0.5e-12] \
+        [near [dict get $edge t50] [expr {sqrt($scale * log(2))}] 0.5e-12] \
+        [near [dict get $edge t80] [expr {sqrt($scale * log(5))}] 0.5e-12]
+} -result {1 1 1}
+
+# With the old driver's ramp on top of the new one's, the drivers' source
+# moves linearly, and an open load lags it by one time constant of 40 ps
+test wave-3 {equal ramps of both drivers give the known 20, 50 and 80 % times} -body {
+    set edge [model_edge $pullDown $pullUp {1e-12 0.6} 1e-12 1e-9 1e-9]
+    list [near [dict get $edge t20] 240e-12 0.5e-12] [near [dict get $edge t50] 540e-12 0.5e-12] \
+        [near [dict get $edge t80] 840e-12 0.5e-12]
+} -result {1 1 1}
+
+# With no ramp into an open load the 20 to 80 % time of a saturating driver
+# is C R0 ln(sinh(0.8 V / knee) / sinh(0.2 V / knee)) for a swing V, where R0
+# is its resistance at no drop
+test wave-4 {a saturating driver's full swing has the known 20 to 80 % time} -body {
+    set edge [model_edge $kneeUp $kneeDown {1e-12 0.6} 1e-12 1e-15 0.0]
+    set u [expr {0.6 / 0.9}]
+    set r0 [expr {40.0 * tanh($u) / $u}]
+    list [dict get $edge direction] \
+        [near [dict get $edge transition] [expr {1e-12 * $r0 * log(sinh(0.96 / 0.9) / sinh(0.24 / 0.9))}] 0.5e-12]
+} -result {fall 1}
+
+test wave-5 {a garbled or missing driver figure fails} -body {
+    list [catch {model_edge {0.025 x 1e6 0.6} $pullUp $termination 4.5e-12 1e-15 0.0} message] $message \
+        [catch {model_edge {0.025 0.0} $pullUp $termination 4.5e-12 1e-15 0.0} message] $message
+} -result {1 {'x' is not a number} 1 {old and new need a conductance, a voltage, a knee and half; load a conductance and a voltage}}
+
+test ramp-1 {the ramp of a model edge is found again from its 20 to 80 % time} -body {
+    set transition [dict get [model_edge $kneeDown $kneeUp $termination 4.5e-12 150e-12 50e-12] transition]
+    near [ramp_fit $kneeDown $kneeUp $termination 4.5e-12 50e-12 $transition] 150e-12 0.1e-12
+} -result 1
+
+test ramp-2 {a ramp shorter than a long lag is not taken} -body {
+    set transition [dict get [model_edge $kneeUp $kneeDown $termination 4.5e-12 230e-12 125e-12] transition]
+    near [ramp_fit $kneeUp $kneeDown $termination 4.5e-12 125e-12 $transition] 230e-12 0.1e-12
+} -result 1
+
+test ramp-3 {an edge faster than the model with no ramp fails} -body {
+    ramp_fit $pullDown $pullUp $termination 4.5e-12 0.0 100e-12
+} -returnCodes error -match glob -result {a 20 to 80 % time of 100e-12 s is shorter than *}
+
+test edge-1 {a rising edge gives its ramp, lag, gate delay and pre-driver delay} -body {
+    lassign [model_data rise] times din gate oldGate pad
+    set fit [edge_fit $times $din $gate $oldGate $pad 1.2 0.5e-9 3.9e-9 rise $kneeDown $kneeUp $termination 4.5e-12]
+    list [near [dict get $fit ramp] 150e-12 2e-12] [near [dict get $fit lag] 50e-12 2e-12] \
+        [near [dict get $fit gate] 0.2e-9 2e-12] [near [dict get $fit pre] 0.3e-9 2e-12]
 } -result {1 1 1 1}
 
 test edge-2 {a falling edge gives the same figures} -body {
-    lassign [edge_data fall] times din gate pad
-    set fit [edge_fit $times $din $gate $pad 1.2 0.5e-9 9e-9 fall]
-    list [near [dict get $fit tau] 100e-12 1e-12] [near [dict get $fit pre] 0.4e-9 2e-12]
-} -result {1 1}
+    lassign [model_data fall] times din gate oldGate pad
+    set fit [edge_fit $times $din $gate $oldGate $pad 1.2 0.5e-9 3.9e-9 fall $kneeUp $kneeDown $termination 4.5e-12]
+    list [near [dict get $fit ramp] 150e-12 2e-12] [near [dict get $fit lag] 50e-12 2e-12] \
+        [near [dict get $fit pre] 0.3e-9 2e-12]
+} -result {1 1 1}
 
 test edge-3 {a falling edge read as a rising one fails} -body {
+    lassign [model_data fall] times din gate oldGate pad
+    edge_fit $times $din $gate $oldGate $pad 1.2 0.5e-9 3.9e-9 rise $kneeDown $kneeUp $termination 4.5e-12
+} -returnCodes error -result {pad does not rise between 0.5e-9 and 3.9e-9}
+
+test edge-4 {drivers given the wrong way round fail} -body {
+    lassign [model_data rise] times din gate oldGate pad
+    edge_fit $times $din $gate $oldGate $pad 1.2 0.5e-9 3.9e-9 rise $kneeUp $kneeDown $termination 4.5e-12
+} -returnCodes error -result {the drivers give the other edge where the pad must rise}
+
+test times-1 {a rising edge gives its delay from DIN and its 20 to 80 % time} -body {
+    lassign [edge_data rise] times din gate pad
+    set edge [edge_times $times $din $pad 1.2 0.5e-9 9e-9 rise]
+    list [near [dict get $edge delay] [expr {0.4e-9 + 100e-12 * log(2)}] 2e-12] \
+        [near [dict get $edge transition] [expr {100e-12 * log(4)}] 2e-12]
+} -result {1 1}
+
+test times-2 {a falling edge gives the same figures} -body {
     lassign [edge_data fall] times din gate pad
-    edge_fit $times $din $gate $pad 1.2 0.5e-9 9e-9 rise
-} -returnCodes error -result {pad does not rise between 0.5e-9 and 9e-9}
+    set edge [edge_times $times $din $pad 1.2 0.5e-9 9e-9 fall]
+    list [near [dict get $edge delay] [expr {0.4e-9 + 100e-12 * log(2)}] 2e-12] \
+        [near [dict get $edge transition] [expr {100e-12 * log(4)}] 2e-12]
+} -result {1 1}
+
+test times-3 {a rising edge read as a falling one fails} -body {
+    lassign [edge_data rise] times din gate pad
+    edge_times $times $din $pad 1.2 0.5e-9 9e-9 fall
+} -returnCodes error -result {pad does not fall between 0.5e-9 and 9e-9}
+
+test times-4 {a pad column cut short fails} -body {
+    lassign [edge_data rise] times din gate pad
+    edge_times $times $din [lrange $pad 0 end-1] 1.2 0.5e-9 9e-9 rise
+} -returnCodes error -result {DIN, pad and time differ in length}
+
+test times-5 {a garbled pad value fails} -body {
+    lassign [edge_data rise] times din gate pad
+    edge_times $times $din [lreplace $pad 1300 1300 0.7x] 1.2 0.5e-9 9e-9 rise
+} -returnCodes error -result {'0.7x' is not a number}
+
+test times-6 {DIN that never reaches half the given supply fails} -body {
+    lassign [edge_data rise] times din gate pad
+    edge_times $times $din $pad 3.3 0.5e-9 9e-9 rise
+} -returnCodes error -result {no rise through 1.65 after 0.5e-9}
 
 # Errors and worst cases
 test error-1 {percent error against the reference, either sign} -body {
@@ -172,6 +319,17 @@ test model-1 {calibration lands on code 19 at both sides with the impedances of 
     regexp {model_done_cycles = (\d+)} $log -> cycles
     list $pd $pu [near $zpu [expr {0.25 + 1 / 24.375e-3}] 1e-3] [near $zpd [expr {0.2 + 1 / 24.375e-3}] 1e-3] $cycles
 } -result {19 19 1 1 28}
+
+test model-3 {the model's edges into 3 pF and 50 ohm follow the fit's stepping of them} -body {
+    set log [model_run [file join $root tests cases model_params.txt]]
+    regexp {model_rise_ps = (\S+)} $log -> rise
+    regexp {model_fall_ps = (\S+)} $log -> fall
+    set up [list [expr {1 / (0.25 + 1 / 24.375e-3)}] 1.2 0.9 0.6]
+    set down [list [expr {1 / (0.2 + 1 / 24.375e-3)}] 0.0 0.8 0.6]
+    set expectRise [expr {200 + 1e12 * [dict get [model_edge $down $up {0.02 0.6} 4.5e-12 100e-12 0.0] delay]}]
+    set expectFall [expr {200 + 1e12 * [dict get [model_edge $up $down {0.02 0.6} 4.5e-12 100e-12 100e-12] delay]}]
+    list [near $rise $expectRise 2] [near $fall $expectFall 2]
+} -result {1 1}
 
 test model-2 {a parameter file without one value stops the model} -body {
     set channel [open [file join $root tests cases model_params.txt] r]
