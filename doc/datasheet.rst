@@ -362,23 +362,25 @@ Real-number model
 
 ``model/escal_pad_model.sv`` is meant for processor simulation. Its impedance
 against code is the sum of the legs that a code turns on plus the half unit,
-each taken at PAD = VDD/2, in series with the rail. An edge starts one
-pre-driver delay after DIN or OE and settles exponentially toward the
-Thevenin source of the driver and the load. In calibration the replicas, RZQ
-and VREF set ZQ and MID, and the comparator decides on each clock edge
-against its own trip point. The model bench fits every parameter at each
-corner from simulations of the blocks (each leg and the half unit through the
-pre-driver, the replica fingers, the comparator's trip point through the ZQ
-and MID paths with VREF stepped by 0.5 mV, and one edge each way into
-3 pF and 50 ohm), runs the model's calibration with ``rtl/escal_ctrl.sv`` in
-Icarus, and then simulates the transistors at the model's codes and in a
-calibration of their own.
+each taken at PAD = VDD/2, in series with the rail. Away from VDD/2 the
+driver's current saturates as the tanh of its drop over a knee voltage, so
+the impedance at VDD/2 and the calibration are unchanged. One pre-driver
+delay after DIN or OE the new driver turns on along a linear ramp of its
+conductance, and the old one turns off along a ramp of the same length that
+ends one lag later, because the pull-up's gates trail the pull-down's on a
+falling edge. The pad capacitance and the load follow the Thevenin source of
+both drivers and the load. In calibration the replicas, RZQ and VREF set ZQ
+and MID, and the comparator decides on each clock edge against its own trip
+point.
 
-The pre-driver delay of the model is fitted so that its 50 % point falls on
-the transistors' at this load, and the pad capacitance is the effective value
-of the fitted time constant, which also absorbs the driver's nonlinearity
-(2.0 pF at fast_cold to 3.9 pF at slow). Edges into other loads follow the
-exponential and were not compared with the transistors.
+The model bench fits every parameter at each corner from simulations of the
+blocks: each leg and the half unit through the pre-driver, the replica
+fingers, the comparator's trip point through the ZQ and MID paths with VREF
+stepped by 0.5 mV, the pad capacitance from an AC analysis, the drivers'
+current at full swing, and one edge each way into 3 pF and 50 ohm, from which
+it takes the pre-driver delay, the ramps and the lag. It then runs the
+model's calibration with ``rtl/escal_ctrl.sv`` in Icarus, and simulates the
+transistors at the model's codes and in a calibration of their own.
 
 .. list-table::
    :header-rows: 1
@@ -394,38 +396,85 @@ exponential and were not compared with the transistors.
      - 1.04 / 1.38
      - -1.17
      - 524 / 534
-     - 529 / 531
+     - 525 / 535
    * - slow
      - 937 / 929
      - 1.91 / 1.21
      - -3.85
      - 761 / 777
-     - 763 / 776
+     - 761 / 777
    * - fast
      - 723 / 783
      - 1.41 / 1.82
      - -0.20
      - 425 / 408
-     - 429 / 404
+     - 426 / 408
    * - slow_hot
      - 1039 / 1123
      - 1.04 / 0.97
      - -2.51
      - 759 / 756
-     - 765 / 752
+     - 760 / 757
    * - fast_cold
      - 659 / 649
      - 1.79 / 1.88
      - -0.31
      - 398 / 385
-     - 401 / 383
+     - 399 / 385
 
 The full replica fingers match a sixth of a unit within 0.13 % at every
 corner. ``make model-codes`` records the model's and the transistors' codes at
 each corner in ``model/codes.txt`` and keeps each corner's parameters in
 ``model/params/``, which the controller bench reads. At its last run the codes
 were equal at all five corners. Figures of this section come from the bench
-model in the whole run, and they equal those of ``make model-codes``.
+model in ``make model-codes``, and the whole run gives the same. The fitted
+edge parameters are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pad capacitance (pF)
+     - knee, PU / PD (V)
+     - ramp, rise / fall (ps)
+     - pull-up lag on a fall (ps)
+   * - tt
+     - 1.55
+     - 0.94 / 0.86
+     - 103 / 211
+     - 125
+   * - slow
+     - 1.68
+     - 0.64 / 0.56
+     - 183 / 302
+     - 196
+   * - fast
+     - 1.52
+     - 1.23 / 1.14
+     - 88 / 173
+     - 88
+   * - slow_hot
+     - 1.73
+     - 0.64 / 0.60
+     - 159 / 308
+     - 197
+   * - fast_cold
+     - 1.48
+     - 1.34 / 1.26
+     - 75 / 152
+     - 83
+
+``make model-loads`` compares the model's edges with the transistors' at tt,
+slow and fast, at each corner's calibrated codes, into 1, 3 and 6 pF with
+50 ohm to VDD/2 and into 1 and 3 pF with no termination. For each load it
+measures the delay from DIN to the pad's 50 % point and the 20 % to 80 %
+time, rising and falling. The transistor figures come from escal_pad with
+the extracted output stage and every other block from its schematic, and
+the model figures from Icarus with the same load. In its last run all 60
+model figures lie within 8 % of the transistors' (worst -7.9 %, the 20 % to
+80 % time of a fall into 1 pF open at tt) and every delay within 3.4 %.
+``model/loads.txt`` holds the table. A DIN pulse shorter than about 160 ps
+at tt can leave a driver on in the model.
 
 Plots
 -----

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification, its locked limits and the plan. A second reading of the plan later
 added findings 10 and 11, the corner study and the drawn output stage added
-findings 12 to 18, and the datasheet's plots added finding 19. Each finding below names its failing case, how serious it
+findings 12 to 18, the datasheet's plots added finding 19, and the model's edges into other
+loads added finding 20. Each finding below names its failing case, how serious it
 is, what was changed, and the run that covers it. Runs are named by their bench
 (``signoff sim signoff/escal.toml BENCH --corner CORNER``) or by their make target.
 
@@ -178,3 +179,16 @@ is, what was changed, and the run that covers it. Runs are named by their bench
      - bench hbm at every corner (rail read from each corner's
        ``hbm_pad.dat`` after 500 ns); the trials were scratch copies of the
        bench with the clamp's inner nodes saved, not kept
+   * - 20
+     - Both drivers conduct together on each edge. On a falling edge the
+       pull-up's gates cross VDD/2 88 ps (fast) to 197 ps (slow_hot) after
+       the pull-down's. At tt into 3 pF and 50 ohm both rails carry current
+       for about 100 ps, at most 4.5 mA on a fall and 3.6 mA on a rise
+       (taken as the smaller of the two rail currents, so an upper bound).
+     - minor
+     - None. About 0.4 pC per edge adds some 0.2 mA at 800 Mb/s, inside the
+       4.24 mA of the VDD current row (limit 20 mA). The model carries the
+       lag, and a break-before-make pre-driver belongs with the
+       slew-rate-controlled pre-driver of later work.
+     - bench model at every corner (``lag_fall_ps``); the rail currents were
+       read in a scratch copy of the ``make model-loads`` deck at tt, not kept

@@ -75,8 +75,12 @@ simulations, runs the model's calibration with the controller in Icarus, and
 then simulates the transistors at the model's codes and in a calibration of
 their own. `make model-codes` keeps the record of both codes in
 `model/codes.txt`: at its last run (`signoff sim signoff/escal.toml model
---corner tt,slow,fast,slow_hot,fast_cold --samples 0 -j 5`, 2.9 minutes on 5
-cores) the model's codes equalled the transistors' at all five corners.
+--corner tt,slow,fast,slow_hot,fast_cold --samples 0 -j 3`, 7.8 minutes on 3
+cores with other runs sharing the machine) the model's codes equalled the
+transistors' at all five corners. `make model-loads` compares the model's
+edges with the transistors' into 1 to 6 pF, with and without 50 ohm to
+VDD/2, at tt, slow and fast: at its last run all 60 delays and 20 % to 80 %
+times of the model were within 8 % of the transistors' (`model/loads.txt`).
 
 Before the stage was drawn, the schematic with estimated wire loads in its
 place gave the same codes and calibrated impedances to within 0.01 ohm: the
@@ -146,6 +150,7 @@ needs OpenROAD, Yosys and the OpenROAD flow scripts under `FLOW_HOME`.
 | `make test` | runs the tcltest checks of the measurement scripts, `make layout-rules` and `signoff run` on every configuration in `signoff/` |
 | `make flow` | runs the kit's stock OpenROAD flow (ORFS under `FLOW_HOME`) on the controller into `build/flow/` and prints its slack at the slow and fast corners, route violations and cell area (the bench `flow` of `signoff run`) |
 | `make model-codes` | runs the model bench at every corner, writes `model/codes.txt` (model codes against transistor codes) and the model's parameters `model/params/CORNER.txt`, outside CI |
+| `make model-loads` | compares the model's edges with the transistors' across loads at tt, slow and fast and writes `model/loads.txt`, outside CI |
 | `make plots` | makes the datasheet's plots in `doc/plots/` from fresh runs (needs matplotlib), outside CI |
 | `make crossings`, `make ratio`, `make noise` | the corner studies of `doc/corners.rst`, outside CI |
 
@@ -159,14 +164,14 @@ in `signoff/pending`, which CI prints.
 |---|---|
 | `circuits/` | one block a file: xschem leaf cells (`.sch`) and the SPICE levels above (`.spice`) |
 | `rtl/` | the calibration controller and its co-simulation wrapper |
-| `model/` | the real-number model of the pad, its parameter fit, the record of its codes and its parameters at each corner |
+| `model/` | the real-number model of the pad, its parameter fit, the record of its codes, its parameters at each corner and its edges across loads |
 | `flow/` | the controller's ORFS configuration, its SDC, the flow's hooks and `run.sh` |
 | `benches/` | ngspice decks, the d_cosim wrapper subcircuit, the controller's reset test and its self-checking bench around the model |
 | `layout/` | the Magic script that draws escal_out, our extraction, and the KLayout scripts for the EXTBlock layer and the picture |
 | `tools/` | measurement scripts (impedance, eye, PRBS7, layout rules) and the scripts that type out regular circuits |
 | `tests/` | tcltest checks of the measurement scripts and the model's fit, their cases, and the planted faults |
 | `signoff/` | the locked limits, the project's configurations and the list of open items |
-| `corners/` | the crossings of the specification's ranges (`make crossings`) and the plot benches (`make plots`) |
+| `corners/` | the crossings of the specification's ranges (`make crossings`), the plot benches (`make plots`) and the model's load comparison (`make model-loads`) |
 | `doc/` | datasheet, design review, design failures, the corner study, the plots and their script, the layout picture |
 
 Some circuit files are typed out by a script, which is committed beside
@@ -178,5 +183,6 @@ once by a script that is not kept, and is edited as a schematic since.
 The layout picture `doc/escal_out_layout.png` is made from the built GDS by
 `make layout-picture` (`layout/picture.py`). `model/codes.txt` and
 `model/params/*.txt` are written by `make model-codes` (`model/record.tcl`
-from the model bench's runs), and the PNGs in `doc/plots/` by `make plots`
+from the model bench's runs), `model/loads.txt` by `make model-loads`
+(`model/record_loads.tcl`), and the PNGs in `doc/plots/` by `make plots`
 (`doc/plots.py`).
