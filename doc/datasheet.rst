@@ -100,10 +100,10 @@ study ``doc/corners.rst`` adds six crossings of these ranges.
 Results
 -------
 
-Every figure below comes from one whole ``make test`` on the current circuits
-(``signoff run signoff/escal.toml`` and ``signoff run
-signoff/escal_out.toml``, 18.5 minutes on 8 cores), except where the run
-column names another command. The source says what was simulated: "extracted
+Every figure below comes from the whole ``make test`` of one CI run on a
+fresh clone of the current tree (``signoff run signoff/escal.toml`` and
+``signoff run signoff/escal_out.toml``, 29.0 minutes with the build on
+8 cores), except where the run column names another command. The source says what was simulated: "extracted
 stage" means escal_out extracted from its drawn layout (devices and
 capacitances) with every other block from its schematic, "model" means the
 real-number model of ``model/escal_pad_model.sv`` in Icarus, "layout" means

@@ -118,23 +118,25 @@ which fails above 20 um or above 0, and both rows stay in `signoff/pending`.
 
 ### Run times
 
-Single runs on one thread; the eye and calibration times are from the whole
-run on 8 cores, with other runs sharing the machine:
+Single runs on one thread, from CI's whole run on 8 cores with other runs
+sharing the machine. That run was about 1.4 times slower than the one before
+it on the same benches (its `signoff run` took 1429 s against 1036 s, the
+fault reruns 231 s against 168 s):
 
 | Run | Time |
 |---|---|
 | `make` (calibration at tt, with `--samples 0`), two other runs sharing the machine | 2.5 min |
-| calibration bench, one corner, whole run | 2.4 to 2.6 min |
-| model bench, one corner, whole run | 2.4 to 2.8 min |
-| eye bench, slowest corner (fast_cold), whole run | 6.7 min |
-| flow bench (`bash flow/run.sh`, 2 threads) | 1 min |
-| whole `make test`, 8 cores | 18.5 min |
-| faults of `signoff/escal.toml`, whole run (three, one a calibration at tt) | 2.3 min |
-| CI (`.ci/run` on a fresh clone with an empty HOME, 8 cores) | 20.3 min |
+| calibration bench, one corner | 4.0 to 4.9 min |
+| model bench, one corner | 3.7 to 4.2 min |
+| eye bench, slowest corner (fast_cold) | 11.0 min |
+| hbm bench, slowest corner (fast) | 2.8 min |
+| flow bench (`bash flow/run.sh`, 2 threads) | 1.3 min |
+| faults of `signoff/escal.toml` (three, one a calibration at tt) | 3.9 min |
+| CI (`.ci/run` on a fresh clone with an empty HOME, 8 cores) | 29.0 min |
 
 Each bench's time limit in `signoff/escal.toml` is at least twice its timed
-run: 30 minutes for the eye bench, 12 for calibration, 10 for hbm, 8 for the
-model and 5 for the flow.
+run: 30 minutes for the eye bench, 12 for calibration, 10 for hbm and for
+the model, and 5 for the flow.
 
 ## Commands
 
