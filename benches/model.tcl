@@ -205,7 +205,10 @@ if {[catch {
     fail "drive: $message"
 }
 
-run_deck model_edges.sp edges [dict create pu_code $edgePu pd_code $edgePd]
+set edgeOhm 50.0
+set edgeFarad 3e-12
+run_deck model_edges.sp edges [dict create pu_code $edgePu pd_code $edgePd load_ohm $edgeOhm load_f $edgeFarad \
+    term_fraction 0.5]
 set wanted {v(din) v(pad) v(vdd)}
 foreach bit {0 1 2 3 4 5} {
     lappend wanted v(xpad.pug$bit) v(xpad.pdg$bit)
@@ -221,8 +224,8 @@ set pullUp [list [expr {1.0 / ([dict get $parameters pu_rail_ohm] + 1.0 / [code_
     [dict get $parameters pu_knee_v] [expr {$vdd / 2}]]
 set pullDown [list [expr {1.0 / ([dict get $parameters pd_rail_ohm] + 1.0 / [code_conductance $pdLegs $edgePd])}] 0.0 \
     [dict get $parameters pd_knee_v] [expr {$vdd / 2}]]
-set load [list [expr {1.0 / 50}] [expr {$vdd / 2}]]
-set farad [expr {3e-12 + [dict get $parameters pad_f]}]
+set load [list [expr {1.0 / $edgeOhm}] [expr {$vdd / 2}]]
+set farad [expr {$edgeFarad + [dict get $parameters pad_f]}]
 if {[catch {
     set rise [edge_fit $times [dict get $data v(din)] $puGate $pdGate [dict get $data v(pad)] $vdd \
         4.5e-9 14.5e-9 rise $pullDown $pullUp $load $farad]

@@ -1,4 +1,4 @@
-ESCAL model fit: pad edges into 3 pF and 50 ohm to VDD/2 at one pull-up and one pull-down code
+ESCAL model edges: pad edges at one pull-up and one pull-down code into load_f, and load_ohm to term_fraction of VDD
 .include $ROOT/circuits/escal_pad.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -38,11 +38,12 @@ xbpd2 pd2 pd2s vddb vss sg13g2_buf_1
 xbpd3 pd3 pd3s vddb vss sg13g2_buf_1
 xbpd4 pd4 pd4s vddb vss sg13g2_buf_1
 
-* pad load: bond pad estimate, 3 pF, 50 ohm to VDD/2
+* pad load: bond pad estimate and the load under test. An open load is
+* given as 1 Tohm, which passes under a picoampere.
 cpad pad vss 0.2p
-cload pad vss 3p
-vtt vtts 0 {vdd/2}
-rtt vtts pad 50
+cload pad vss {load_f}
+vtt vtts 0 {term_fraction * vdd}
+rtt vtts pad {load_ohm}
 
 xpad pad din oe pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 dout vdd vss escal_pad
 

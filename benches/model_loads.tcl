@@ -80,11 +80,11 @@ foreach {load ohm farad} $loads {
 
     # transistors
     set wave [file join $dir $load.dat]
-    file delete -force [file join $dir loads.dat] $wave
+    file delete -force [file join $dir edges.dat] $wave
     if {[catch {
-        deck_figures model_loads.sp $load [dict create pu_code $pu pd_code $pd load_ohm $ohm load_f $farad \
+        deck_figures model_edges.sp $load [dict create pu_code $pu pd_code $pd load_ohm $ohm load_f $farad \
             term_fraction $fraction]
-        file rename [file join $dir loads.dat] $wave
+        file rename [file join $dir edges.dat] $wave
         report $load _ps [edges $wave]
     } message]} {
         lappend failures "$load, transistors: $message"
