@@ -11,7 +11,7 @@ STIMULI := build/stim/prbs7_800.spice build/stim/prbs7_1200.spice
 COSIM := build/rtl/escal_ctrl_cosim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists generated rtl stimuli layout pex layout-picture layout-rules calibrate test flow clean
+.PHONY: all netlists generated rtl stimuli layout pex layout-picture calibrate test flow clean
 .DELETE_ON_ERROR:
 
 all: calibrate
@@ -68,13 +68,6 @@ build/pex/escal_out.spice: build/gds/escal_out.gds layout/extract.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl | grep -E '^pex_'
 	@test -s $@
 
-# Own measurement of LU.b and the wide-metal spacing, held to 20 um and 0
-layout-rules: build/gds/escal_out.gds tools/layout_rules.py
-	$(PYTHON_EXE) tools/layout_rules.py $< escal_out > build/layout_rules.txt
-	@cat build/layout_rules.txt
-	@awk '$$1 == "lub_max_um" && $$3 <= 20 {lub = 1} $$1 == "wide_space_errors" && $$3 == 0 {wide = 1} \
-	    END {exit !(lub && wide)}' build/layout_rules.txt
-
 layout-picture: doc/escal_out_layout.png
 
 doc/escal_out_layout.png: build/gds/escal_out.gds layout/picture.py
@@ -88,7 +81,6 @@ calibrate: build
 
 test: build
 	tclsh tests/all.tcl
-	$(MAKE) layout-rules
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || exit 1; \

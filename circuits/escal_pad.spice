@@ -1,9 +1,9 @@
 * escal_pad: one bidirectional pad
-.subckt escal_pad PAD DIN OE PU0 PU1 PU2 PU3 PU4 PD0 PD1 PD2 PD3 PD4 DOUT VDD VSS
+.subckt escal_pad PAD DIN OE IE PU0 PU1 PU2 PU3 PU4 PD0 PD1 PD2 PD3 PD4 DOUT VDD VSS
 xpredrv DIN OE PU0 PU1 PU2 PU3 PU4 PD0 PD1 PD2 PD3 PD4
 + PUG0 PUG1 PUG2 PUG3 PUG4 PUG5 PDG0 PDG1 PDG2 PDG3 PDG4 PDG5 VDD VSS escal_predrv
 xout PAD PUG0 PUG1 PUG2 PUG3 PUG4 PUG5 PDG0 PDG1 PDG2 PDG3 PDG4 PDG5 VDDO VSSO escal_out
-xrx PAD DOUT VDD VSS escal_rx
+xrx PAD DOUT IE VDD VSS escal_rx
 xclamp VDD VSS escal_clamp
 
 * Rail wiring from the output stage to the clamp, which HBM current crosses.

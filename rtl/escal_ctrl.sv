@@ -3,18 +3,24 @@
 // Calibration controller for the ESCAL pad. After reset it enables the
 // replicas, waits for them and VREF to settle, and runs a successive-
 // approximation search on the pull-down code, then on the pull-up code against
-// the calibrated pull-down copy. Each bit takes two cycles. The trial is set on
-// one rising edge, the comparator evaluates on the next, and the result is
-// sampled on the falling edge after it and acted on at the following rising edge.
+// the calibrated pull-down copy. A rising edge on cal_req runs both searches
+// again into shadow codes while the live codes keep driving, and both live
+// codes take the new values together on the first clock edge that samples oe
+// low. Each bit takes two cycles. The trial is set on one rising edge, the
+// comparator evaluates on the next, and the result is sampled on the falling
+// edge after it and acted on at the following rising edge.
 module escal_ctrl (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp_hi,
+  input  logic       cal_req,
+  input  logic       oe,
   output logic       cal_en,
   output logic       sel_pu,
   output logic       done,
   output logic [4:0] pd_try,
   output logic [4:0] pu_try,
+  output logic [4:0] pd_copy,
   output logic [4:0] pd_code,
   output logic [4:0] pu_code
 );
@@ -30,6 +36,7 @@ module escal_ctrl (
     SWITCH,
     SEARCH_PU,
     FINISH,
+    LOAD,
     IDLE
   } state_t;
 
@@ -41,12 +48,43 @@ module escal_ctrl (
   logic [4:0] trial_bit;
   logic [4:0] pd_result;
   logic [4:0] pu_result;
+  logic [4:0] pu_shadow;
+  logic       recal;
+  logic       request_pending;
+
+  // Reset synchroniser
+  // Assertion stays asynchronous, release waits two rising edges, so no flop
+  // leaves reset on an edge of its own.
+  logic [1:0] reset_sync;
+  logic       run_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign run_n = reset_sync[1];
+
+  // Request synchroniser and edge
+  logic [2:0] request_sync;
+  logic       request_edge;
+
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n)
+      request_sync <= 3'b000;
+    else
+      request_sync <= {request_sync[1:0], cal_req};
+  end
+
+  assign request_edge = request_sync[1] && !request_sync[2];
 
   // Comparator sample
   // The SR latch changes shortly after the rising edge, so we take it on the
   // falling edge, half a cycle clear of the transition.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(negedge clk or negedge run_n) begin
+    if (!run_n)
       cmp_sample <= 1'b0;
     else
       cmp_sample <= cmp_hi;
@@ -61,20 +99,28 @@ module escal_ctrl (
   assign pu_result = (pu_try & ~trial_bit) | (cmp_sample ? 5'b0 : trial_bit) | (trial_bit >> 1);
 
   // Sequence
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state      <= START;
-      wait_count <= '0;
-      bit_index  <= '0;
-      decide     <= 1'b0;
-      cal_en     <= 1'b0;
-      sel_pu     <= 1'b0;
-      done       <= 1'b0;
-      pd_try     <= '0;
-      pu_try     <= '0;
-      pd_code    <= '0;
-      pu_code    <= '0;
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
+      state           <= START;
+      wait_count      <= '0;
+      bit_index       <= '0;
+      decide          <= 1'b0;
+      cal_en          <= 1'b0;
+      sel_pu          <= 1'b0;
+      done            <= 1'b0;
+      recal           <= 1'b0;
+      request_pending <= 1'b0;
+      pd_try          <= '0;
+      pu_try          <= '0;
+      pd_copy         <= '0;
+      pu_shadow       <= '0;
+      pd_code         <= '0;
+      pu_code         <= '0;
     end else begin
+      // A request during a search is kept and served after it
+      if (request_edge)
+        request_pending <= 1'b1;
+
       case (state)
         START: begin
           cal_en     <= 1'b1;
@@ -102,7 +148,9 @@ module escal_ctrl (
             end else begin
               // PD replica off, the copy under MID takes the code
               pd_try     <= '0;
-              pd_code    <= pd_result;
+              pd_copy    <= pd_result;
+              if (!recal)
+                pd_code  <= pd_result;
               sel_pu     <= 1'b1;
               wait_count <= SWITCH_WAIT;
               state      <= SWITCH;
@@ -132,14 +180,39 @@ module escal_ctrl (
           end
         end
 
-        // pu_code and done rise on the same edge
+        // After power-up, pu_code and done rise on the same edge
         FINISH: begin
-          pu_code <= pu_try;
-          pu_try  <= '0;
-          cal_en  <= 1'b0;
-          sel_pu  <= 1'b0;
-          done    <= 1'b1;
-          state   <= IDLE;
+          pu_try <= '0;
+          cal_en <= 1'b0;
+          sel_pu <= 1'b0;
+          if (recal) begin
+            pu_shadow <= pu_try;
+            state     <= LOAD;
+          end else begin
+            pu_code <= pu_try;
+            done    <= 1'b1;
+            state   <= IDLE;
+          end
+        end
+
+        // Live codes change together, and only while the drivers are off
+        LOAD: begin
+          if (!oe) begin
+            pd_code <= pd_copy;
+            pu_code <= pu_shadow;
+            recal   <= 1'b0;
+            state   <= IDLE;
+          end
+        end
+
+        IDLE: begin
+          if (request_pending) begin
+            request_pending <= request_edge;
+            recal           <= 1'b1;
+            cal_en          <= 1'b1;
+            wait_count      <= POWER_UP_WAIT;
+            state           <= POWER_UP;
+          end
         end
 
         default: state <= IDLE;
