@@ -34,7 +34,7 @@ czq zq vss 2p
 vref vrefs 0 {vdd/2}
 rref vrefs vref 500
 
-* clock, reset and data through kit buffers
+* clock, reset, data and enables through kit buffers; no recalibration request
 vclk clks 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 vrst rsts 0 pwl(0 0 {trst} 0 {trst+tedge} {vdd})
 voe oes 0 pwl(0 0 {toe} 0 {toe+tedge} {vdd})
@@ -43,17 +43,23 @@ rclk clks clkr 50
 rrst rsts rstr 50
 roe oes oer 50
 rdin dins dinr 50
+vie ies 0 0
+vreq reqs 0 0
+rie ies ier 50
+rreq reqs reqr 50
 xbclk clk clkr vdd vss sg13g2_buf_4
 xbrst rst_n rstr vdd vss sg13g2_buf_1
 xboe oe oer vdd vss sg13g2_buf_1
 xbdin din dinr vdd vss sg13g2_buf_1
+xbie ie ier vdd vss sg13g2_buf_1
+xbreq cal_req reqr vdd vss sg13g2_buf_1
 
 * pad held at VDD/2, bond pad estimate
 vpad padh 0 {vdd/2}
 rpad padh pad 0.5
 cpad pad vss 0.2p
 
-xdut pad zq din oe dout vref clk rst_n done vdd vss escal
+xdut pad zq din oe ie dout vref clk rst_n cal_req done vdd vss escal
 
 .save v(pad) v(vdd) v(vss) i(vpad) v(rst_n) v(done) v(zq) v(xdut.inp) v(xdut.inn) v(xdut.cmp_hi)
 + v(xdut.pu0) v(xdut.pu1) v(xdut.pu2) v(xdut.pu3) v(xdut.pu4)

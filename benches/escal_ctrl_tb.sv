@@ -40,8 +40,8 @@ module escal_ctrl_tb;
   );
 
   escal_pad_model model (
-    .din(1'b0), .oe(1'b0), .pu_code, .pd_code, .pad_v,
-    .clk, .cal_en, .sel_pu, .pd_try, .pu_try, .cmp_hi(model_cmp_hi)
+    .din(1'b0), .oe(1'b0), .ie(1'b0), .pu_code, .pd_code, .load_s(0.0), .load_v(0.0), .load_f(0.0), .pad_v,
+    .dout(), .clk, .cal_en, .sel_pu, .pd_try, .pu_try, .pd_copy(ctrl.pd_copy), .cmp_hi(model_cmp_hi)
   );
 
   assign cmp_hi = force_cmp ? forced_cmp : model_cmp_hi;

@@ -39,7 +39,7 @@ czq zq vss 2p
 vref vrefs 0 {vdd/2}
 rref vrefs vref 500
 
-* clock, reset and output enable through kit buffers
+* clock, reset, enables and request through kit buffers; receiver on, no recalibration request
 vclk clks 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 vrst rsts 0 pwl(0 0 {trst} 0 {trst+tedge} {vdd})
 voe oes 0 pwl(0 0 {toe} 0 {toe+tedge} {vdd})
@@ -49,6 +49,12 @@ roe oes oer 50
 xbclk clk clkr vddb vss sg13g2_buf_4
 xbrst rst_n rstr vddb vss sg13g2_buf_1
 xboe oe oer vddb vss sg13g2_buf_1
+vie ies 0 {vdd}
+vreq reqs 0 0
+rie ies ier 50
+rreq reqs reqr 50
+xbie ie ier vddb vss sg13g2_buf_1
+xbreq cal_req reqr vddb vss sg13g2_buf_1
 
 * One PRBS7 period at each rate. Each source holds 0 outside its own
 * period and grounds its own negative side, so a kit OR gate joins them.
@@ -67,7 +73,7 @@ rtt vtts pad 50
 * receiver load
 xbdout dload dout vddb vss sg13g2_buf_1
 
-xdut pad zq din oe dout vref clk rst_n done vdd vss escal
+xdut pad zq din oe ie dout vref clk rst_n cal_req done vdd vss escal
 
 .save v(pad) v(dout) v(done) v(vdd) i(vsup)
 + v(xdut.pu0) v(xdut.pu1) v(xdut.pu2) v(xdut.pu3) v(xdut.pu4)

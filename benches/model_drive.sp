@@ -15,6 +15,7 @@ vdin dins 0 {din_high * vdd}
 voe oes 0 {vdd}
 xbdin din dins vddb vss sg13g2_buf_1
 xboe oe oes vddb vss sg13g2_buf_1
+vie ie 0 0
 vpu0 pu0s 0 {vdd * bit(pu_code, 0)}
 vpu1 pu1s 0 {vdd * bit(pu_code, 1)}
 vpu2 pu2s 0 {vdd * bit(pu_code, 2)}
@@ -40,7 +41,7 @@ xbpd4 pd4 pd4s vddb vss sg13g2_buf_1
 vpad pad 0 dc {pad_level * vdd} ac 1
 cpad pad vss 0.2p
 
-xpad pad din oe pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 dout vdd vss escal_pad
+xpad pad din oe ie pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 dout vdd vss escal_pad
 
 .control
 set num_threads=1

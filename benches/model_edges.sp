@@ -17,6 +17,7 @@ rdin dins dinr 50
 xbdin din dinr vddb vss sg13g2_buf_1
 voe oes 0 {vdd}
 xboe oe oes vddb vss sg13g2_buf_1
+vie ie 0 0
 vpu0 pu0s 0 {vdd * bit(pu_code, 0)}
 vpu1 pu1s 0 {vdd * bit(pu_code, 1)}
 vpu2 pu2s 0 {vdd * bit(pu_code, 2)}
@@ -45,7 +46,7 @@ cload pad vss {load_f}
 vtt vtts 0 {term_fraction * vdd}
 rtt vtts pad {load_ohm}
 
-xpad pad din oe pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 dout vdd vss escal_pad
+xpad pad din oe ie pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 dout vdd vss escal_pad
 
 .save v(din) v(pad) v(vdd) v(xpad.pug0) v(xpad.pug1) v(xpad.pug2) v(xpad.pug3) v(xpad.pug4) v(xpad.pug5)
 + v(xpad.pdg0) v(xpad.pdg1) v(xpad.pdg2) v(xpad.pdg3) v(xpad.pdg4) v(xpad.pdg5)

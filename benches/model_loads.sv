@@ -2,26 +2,25 @@
 
 // Model edges into one load: OE rises at 1 ns, DIN rises at 5 ns and falls at
 // 15 ns, and DIN and PAD are written every picosecond as ngspice's wrdata would
-module model_loads #(
-  parameter real LOAD_OHM      = 50.0,
-  parameter real LOAD_F        = 3.0e-12,
-  parameter real TERM_FRACTION = 0.5
-);
+module model_loads;
 
   logic       din = 1'b0;
   logic       oe = 1'b0;
   logic [4:0] pu_code;
   logic [4:0] pd_code;
+  real        load_ohm;
+  real        load_fraction;
+  real        load_s = 0.0;
+  real        load_v = 0.0;
+  real        load_f = 0.0;
   real        pad_v;
   int         code;
   int         fd;
   string      path;
 
-  escal_pad_model #(
-    .LOAD_OHM(LOAD_OHM), .LOAD_F(LOAD_F), .TERM_FRACTION(TERM_FRACTION), .STEP_NS(0.001)
-  ) model (
-    .din, .oe, .pu_code, .pd_code, .pad_v,
-    .clk(1'b0), .cal_en(1'b0), .sel_pu(1'b0), .pd_try(5'd0), .pu_try(5'd0), .cmp_hi()
+  escal_pad_model #(.STEP_NS(0.001)) model (
+    .din, .oe, .ie(1'b0), .pu_code, .pd_code, .load_s, .load_v, .load_f, .pad_v, .dout(),
+    .clk(1'b0), .cal_en(1'b0), .sel_pu(1'b0), .pd_try(5'd0), .pu_try(5'd0), .pd_copy(5'd0), .cmp_hi()
   );
 
   initial begin
@@ -31,8 +30,17 @@ module model_loads #(
     if (!$value$plusargs("pd_code=%d", code))
       $fatal(1, "model_loads: give +pd_code=N");
     pd_code = code[4:0];
+    if (!$value$plusargs("load_ohm=%f", load_ohm) || !(load_ohm > 0.0))
+      $fatal(1, "model_loads: give +load_ohm=R, above zero");
+    if (!$value$plusargs("load_f=%f", load_f) || load_f < 0.0)
+      $fatal(1, "model_loads: give +load_f=C, not below zero");
+    if (!$value$plusargs("term_fraction=%f", load_fraction))
+      $fatal(1, "model_loads: give +term_fraction=X, the termination as a fraction of VDD");
     if (!$value$plusargs("out=%s", path))
       $fatal(1, "model_loads: give +out=FILE");
+    wait (model.loaded);
+    load_s = 1.0 / load_ohm;
+    load_v = load_fraction * model.vdd;
     fd = $fopen(path, "w");
     if (fd == 0)
       $fatal(1, "model_loads: cannot write %s", path);

@@ -17,9 +17,10 @@ xrsup vsups vdd 0 rppd w=200e-6 l=1e-6 b=0
 
 * pad with its inputs tied low, PAD open apart from the bond pad
 xcpad pad 0 cparasitic c=200f
-xdut pad din oe pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 dout vdd 0 escal_pad
+xdut pad din oe ie pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 dout vdd 0 escal_pad
 xtdin din 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
 xtoe oe 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
+xtie ie 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
 xtpu0 pu0 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
 xtpu1 pu1 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
 xtpu2 pu2 0 0 rppd w=0.5e-6 l=4.5e-6 b=0

@@ -20,6 +20,7 @@ rpad padh pad 0.5
 * data, enable and codes, set by the loop below
 vdin din 0 {vdd}
 voe oe 0 {vdd}
+vie ie 0 0
 vpu0 pu0 0 0
 vpu1 pu1 0 0
 vpu2 pu2 0 0
@@ -31,7 +32,7 @@ vpd2 pd2 0 0
 vpd3 pd3 0 0
 vpd4 pd4 0 0
 
-xdut pad din oe pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 dout vdd 0 escal_pad
+xdut pad din oe ie pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 dout vdd 0 escal_pad
 
 .control
 set num_threads=1

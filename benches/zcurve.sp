@@ -23,6 +23,7 @@ rpad padh pad 0.5
 * data and enable, codes held at the calibrated values
 vdin din 0 {vdd}
 voe oe 0 {vdd}
+vie ie 0 0
 vpu0 pu0 0 {vdd * (floor(pu_code / 1) - 2 * floor(pu_code / 2))}
 vpu1 pu1 0 {vdd * (floor(pu_code / 2) - 2 * floor(pu_code / 4))}
 vpu2 pu2 0 {vdd * (floor(pu_code / 4) - 2 * floor(pu_code / 8))}
@@ -34,7 +35,7 @@ vpd2 pd2 0 {vdd * (floor(pd_code / 4) - 2 * floor(pd_code / 8))}
 vpd3 pd3 0 {vdd * (floor(pd_code / 8) - 2 * floor(pd_code / 16))}
 vpd4 pd4 0 {vdd * (floor(pd_code / 16) - 2 * floor(pd_code / 32))}
 
-xdut pad din oe pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 dout vdd 0 escal_pad
+xdut pad din oe ie pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 dout vdd 0 escal_pad
 
 .control
 set num_threads=1

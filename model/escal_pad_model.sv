@@ -7,31 +7,22 @@
 // after DIN or OE the new driver turns on along a linear ramp of its
 // conductance, and the old one turns off along a ramp of the same length
 // that ends one lag later. The pad and its load capacitance follow the
-// Thevenin source of drivers and load. During calibration the replicas, RZQ
-// and VREF set the comparator inputs, and the comparator decides on each
-// gated clock edge against its own trip point. Every parameter comes from the
-// file that model/fit.tcl writes at one corner (+escal_params=FILE).
-module escal_pad_model #(
-  parameter real LOAD_OHM      = 50.0,
-  parameter real LOAD_F        = 3.0e-12,
-  parameter real TERM_FRACTION = 0.5,
-  parameter real STEP_NS       = 0.005
-) (
-  // pad
-  input  logic       din,
-  input  logic       oe,
-  input  logic [4:0] pu_code,
-  input  logic [4:0] pd_code,
-  output real        pad_v,
-
-  // calibration
-  input  logic       clk,
-  input  logic       cal_en,
-  input  logic       sel_pu,
-  input  logic [4:0] pd_try,
-  input  logic [4:0] pu_try,
-  output logic       cmp_hi
-);
+// Thevenin source of drivers and load, where the load is a conductance to a
+// voltage plus a capacitance that a bus model may change at any time. DOUT
+// is high, one receiver delay later, while IE is high and the pad lies above
+// the receiver's threshold. During calibration the replicas, RZQ and VREF set
+// the comparator inputs, and the comparator decides on each gated clock edge
+// against its own trip point. Every parameter comes from the file that
+// model/fit.tcl writes at one corner (+escal_params=FILE).
+module escal_pad_model #(parameter real STEP_NS = 0.005) (
+  input  logic din, oe, ie,
+  input  logic [4:0] pu_code, pd_code,
+  input  real  load_s, load_v, load_f,   // load as a Thevenin pair (S, V) plus capacitance (F)
+  output real  pad_v,
+  output logic dout,
+  input  logic clk, cal_en, sel_pu,
+  input  logic [4:0] pd_try, pu_try, pd_copy,
+  output logic cmp_hi);
 
   // Parameters of one corner
   real vdd;
@@ -56,6 +47,9 @@ module escal_pad_model #(
   real lag_rise_ns;
   real lag_fall_ns;
   real pad_f;
+  real rx_threshold_v;
+  real rx_rise_ns;
+  real rx_fall_ns;
   bit  loaded = 0;
 
   function automatic real parameter_value(input string name, input string path);
@@ -104,6 +98,9 @@ module escal_pad_model #(
     lag_rise_ns      = parameter_value("lag_rise_ns", path);
     lag_fall_ns      = parameter_value("lag_fall_ns", path);
     pad_f            = parameter_value("pad_f", path);
+    rx_threshold_v   = parameter_value("rx_threshold_v", path);
+    rx_rise_ns       = parameter_value("rx_rise_ns", path);
+    rx_fall_ns       = parameter_value("rx_fall_ns", path);
     loaded = 1;
   endtask
 
@@ -161,7 +158,7 @@ module escal_pad_model #(
 
   always @(posedge clk)
     if (cal_en && loaded)
-      cmp_hi <= sel_pu ? (mid_v(pu_try, pd_code) > vdd / 2.0 + vos_pu_v)
+      cmp_hi <= sel_pu ? (mid_v(pu_try, pd_copy) > vdd / 2.0 + vos_pu_v)
                        : (zq_v(pd_try) > vdd / 2.0 + vos_pd_v);
 
   // Pre-driver
@@ -225,13 +222,16 @@ module escal_pad_model #(
   function automatic real pad_current(input real up, input real down, input real v);
     return up * driver_s(zpu_ohm(pu_code), pu_knee_v, vdd - v) * (vdd - v)
          - down * driver_s(zpd_ohm(pd_code), pd_knee_v, v) * v
-         + (TERM_FRACTION * vdd - v) / LOAD_OHM;
+         + load_s * (load_v - v);
   endfunction
 
   // Pad node
   // v_target is the level that the pad settles to once both ramps are done.
   // Each step takes the shares at its middle and the conductances at its
-  // start.
+  // start. With both drivers off and no load conductance the pad floats and
+  // keeps its level.
+  bit   ramping;
+  bit   floating;
   real  v_target;
   real  low;
   real  high;
@@ -243,7 +243,7 @@ module escal_pad_model #(
   real  tau_ns;
   event changed;
 
-  always @(pu_on, pd_on, pu_code, pd_code, loaded)
+  always @(pu_on, pd_on, pu_code, pd_code, loaded, load_s, load_v, load_f)
     if (loaded) begin
       if (pu_on !== pu_was) begin
         pu_from    = pu_share($realtime);
@@ -257,8 +257,8 @@ module escal_pad_model #(
         pd_ramp_ns = pd_on ? ramp_fall_ns : ramp_rise_ns;
         pd_was     = pd_on;
       end
-      low  = 0.0;
-      high = vdd;
+      low  = load_v < 0.0 ? load_v : 0.0;
+      high = load_v > vdd ? load_v : vdd;
       for (int k = 0; k < 60; k++)
         if (pad_current(pu_on, pd_on, 0.5 * (low + high)) > 0.0)
           low = 0.5 * (low + high);
@@ -271,23 +271,36 @@ module escal_pad_model #(
   initial begin
     pad_v = 0.0;
     wait (loaded);
-    pad_v = TERM_FRACTION * vdd;
+    pad_v = load_v;
     forever begin
-      if ($realtime < pu_start + pu_ramp_ns || $realtime < pd_start + pd_ramp_ns
-          || pad_v - v_target > 1.0e-5 || v_target - pad_v > 1.0e-5) begin
+      ramping  = $realtime < pu_start + pu_ramp_ns || $realtime < pd_start + pd_ramp_ns;
+      floating = !ramping && !pu_was && !pd_was && !(load_s > 0.0);
+      if (ramping || (!floating && (pad_v - v_target > 1.0e-5 || v_target - pad_v > 1.0e-5))) begin
         middle   = $realtime + 0.5 * STEP_NS;
         g_up     = pu_share(middle) * driver_s(zpu_ohm(pu_code), pu_knee_v, vdd - pad_v);
         g_down   = pd_share(middle) * driver_s(zpd_ohm(pd_code), pd_knee_v, pad_v);
-        g_total  = g_up + g_down + 1.0 / LOAD_OHM;
-        v_source = (g_up * vdd + TERM_FRACTION * vdd / LOAD_OHM) / g_total;
-        tau_ns   = 1.0e9 * (pad_f + LOAD_F) / g_total;
+        g_total  = g_up + g_down + load_s;
+        if (g_total > 0.0) begin
+          v_source = (g_up * vdd + load_s * load_v) / g_total;
+          tau_ns   = 1.0e9 * (pad_f + load_f) / g_total;
+        end
         #(STEP_NS);
-        pad_v = v_source + (pad_v - v_source) * $exp(-STEP_NS / tau_ns);
+        if (g_total > 0.0)
+          pad_v = v_source + (pad_v - v_source) * $exp(-STEP_NS / tau_ns);
       end else begin
-        pad_v = v_target;
+        if (!floating)
+          pad_v = v_target;
         @(changed);
       end
     end
   end
+
+  // Receiver
+  // The delays are inertial, so a pad excursion shorter than them never
+  // reaches DOUT. An unknown IE gives an unknown DOUT while the pad is high.
+  logic receive;
+
+  assign receive = ie & (pad_v > rx_threshold_v);
+  assign #(rx_rise_ns, rx_fall_ns) dout = receive;
 
 endmodule

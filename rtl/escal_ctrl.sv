@@ -5,8 +5,8 @@
 // approximation search on the pull-down code, then on the pull-up code against
 // the calibrated pull-down copy. A rising edge on cal_req runs both searches
 // again into shadow codes while the live codes keep driving, and both live
-// codes take the new values together on the first clock edge that samples oe
-// low. Each bit takes two cycles. The trial is set on one rising edge, the
+// codes take the new values together on the first falling edge that samples
+// oe low. Each bit takes two cycles. The trial is set on one rising edge, the
 // comparator evaluates on the next, and the result is sampled on the falling
 // edge after it and acted on at the following rising edge.
 module escal_ctrl (
@@ -114,8 +114,6 @@ module escal_ctrl (
       pu_try          <= '0;
       pd_copy         <= '0;
       pu_shadow       <= '0;
-      pd_code         <= '0;
-      pu_code         <= '0;
     end else begin
       // A request during a search is kept and served after it
       if (request_edge)
@@ -149,8 +147,6 @@ module escal_ctrl (
               // PD replica off, the copy under MID takes the code
               pd_try     <= '0;
               pd_copy    <= pd_result;
-              if (!recal)
-                pd_code  <= pd_result;
               sel_pu     <= 1'b1;
               wait_count <= SWITCH_WAIT;
               state      <= SWITCH;
@@ -180,28 +176,20 @@ module escal_ctrl (
           end
         end
 
-        // After power-up, pu_code and done rise on the same edge
+        // After power-up, done rises here and the codes half a cycle later
         FINISH: begin
-          pu_try <= '0;
-          cal_en <= 1'b0;
-          sel_pu <= 1'b0;
-          if (recal) begin
-            pu_shadow <= pu_try;
-            state     <= LOAD;
-          end else begin
-            pu_code <= pu_try;
-            done    <= 1'b1;
-            state   <= IDLE;
-          end
+          pu_try    <= '0;
+          cal_en    <= 1'b0;
+          sel_pu    <= 1'b0;
+          pu_shadow <= pu_try;
+          done      <= 1'b1;
+          state     <= LOAD;
         end
 
-        // Live codes change together, and only while the drivers are off
         LOAD: begin
-          if (!oe) begin
-            pd_code <= pd_copy;
-            pu_code <= pu_shadow;
-            recal   <= 1'b0;
-            state   <= IDLE;
+          if (pd_code == pd_copy && pu_code == pu_shadow) begin
+            recal <= 1'b0;
+            state <= IDLE;
           end
         end
 
@@ -217,6 +205,20 @@ module escal_ctrl (
 
         default: state <= IDLE;
       endcase
+    end
+  end
+
+  // Live codes
+  // OE is launched on rising edges, so a falling edge that samples it low
+  // leaves half a cycle for both codes to settle before the drivers can turn
+  // on. The power-up codes load whatever OE does.
+  always_ff @(negedge clk or negedge run_n) begin
+    if (!run_n) begin
+      pd_code <= '0;
+      pu_code <= '0;
+    end else if (state == LOAD && (!recal || !oe)) begin
+      pd_code <= pd_copy;
+      pu_code <= pu_shadow;
     end
   end
 
