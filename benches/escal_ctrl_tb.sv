@@ -6,11 +6,19 @@ module escal_ctrl_tb;
   localparam int DONE_LIMIT = 40;
   localparam int WAIT_LIMIT = 100;
   localparam int HOLD_CYCLES = 400;
+  localparam int RELEASE_EDGES = 2;
+  localparam int REQUEST_CYCLES = 3;
+  localparam int QUIET_CYCLES = 8;
+  localparam int OE_WAIT_CYCLES = 20;
   localparam real WINDOW_LOW = 36.0;
   localparam real WINDOW_HIGH = 44.0;
+  localparam real LOAD_S = 1.0 / 50.0;
+  localparam real LOAD_F = 3.0e-12;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
+  logic       cal_req = 1'b0;
+  logic       oe = 1'b0;
   logic       cal_en;
   logic       sel_pu;
   logic       done;
@@ -20,9 +28,12 @@ module escal_ctrl_tb;
   logic       force_cmp = 1'b0;
   logic [4:0] pd_try;
   logic [4:0] pu_try;
+  logic [4:0] pd_copy;
   logic [4:0] pd_code;
   logic [4:0] pu_code;
+  logic       dout;
   real        pad_v;
+  real        load_v;
 
   int         failures = 0;
   int         unknown_reports = 0;
@@ -34,16 +45,24 @@ module escal_ctrl_tb;
   logic [4:0] base_pd;
   logic [4:0] base_pu;
 
+  // Power-up codes of each corner
+  string      corner_names [0:4] = '{"slow", "fast", "slow_hot", "fast_cold", "tt"};
+  logic [4:0] power_up_pd [0:4];
+  logic [4:0] power_up_pu [0:4];
+  bit         power_up_known [0:4] = '{0, 0, 0, 0, 0};
+
   escal_ctrl ctrl (
-    .clk, .rst_n, .cmp_hi, .cal_en, .sel_pu, .done,
-    .pd_try, .pu_try, .pd_code, .pu_code
+    .clk, .rst_n, .cmp_hi, .cal_req, .oe, .cal_en, .sel_pu, .done,
+    .pd_try, .pu_try, .pd_copy, .pd_code, .pu_code
   );
 
   escal_pad_model model (
-    .din(1'b0), .oe(1'b0), .ie(1'b0), .pu_code, .pd_code, .load_s(0.0), .load_v(0.0), .load_f(0.0), .pad_v,
-    .dout(), .clk, .cal_en, .sel_pu, .pd_try, .pu_try, .pd_copy(ctrl.pd_copy), .cmp_hi(model_cmp_hi)
+    .din(1'b0), .oe, .ie(1'b1), .pu_code, .pd_code,
+    .load_s(LOAD_S), .load_v, .load_f(LOAD_F), .pad_v, .dout,
+    .clk, .cal_en, .sel_pu, .pd_try, .pu_try, .pd_copy, .cmp_hi(model_cmp_hi)
   );
 
+  assign load_v = 0.5 * model.vdd;
   assign cmp_hi = force_cmp ? forced_cmp : model_cmp_hi;
 
   always #5 clk = !clk;
@@ -57,7 +76,7 @@ module escal_ctrl_tb;
   // Each output is tested on its own because Icarus mis-reads $isunknown on a concatenation.
   function automatic bit outputs_known();
     return !$isunknown(cal_en) && !$isunknown(sel_pu) && !$isunknown(done)
-        && !$isunknown(pd_try) && !$isunknown(pu_try)
+        && !$isunknown(pd_try) && !$isunknown(pu_try) && !$isunknown(pd_copy)
         && !$isunknown(pd_code) && !$isunknown(pu_code);
   endfunction
 
@@ -65,9 +84,71 @@ module escal_ctrl_tb;
     if (reset_seen && !outputs_known()) begin
       failures++;
       if (unknown_reports < 5)
-        $display("failed: unknown output at %0t (cal_en %b sel_pu %b done %b pd_try %b pu_try %b pd_code %b pu_code %b)",
-                 $time, cal_en, sel_pu, done, pd_try, pu_try, pd_code, pu_code);
+        $display("failed: unknown output at %0t (cal_en %b sel_pu %b done %b pd_try %b pu_try %b pd_copy %b pd_code %b pu_code %b)",
+                 $time, cal_en, sel_pu, done, pd_try, pu_try, pd_copy, pd_code, pu_code);
       unknown_reports++;
+    end
+
+  // Searches started
+  int searches = 0;
+
+  always @(posedge cal_en)
+    searches++;
+
+  // Done falls only with rst_n
+  always @(negedge done)
+    if (rst_n === 1'b1)
+      fail($sformatf("done fell at %0t without a reset", $time));
+
+  // Live-code monitor
+  // Outside reset the live codes may change only on a falling clock edge,
+  // after done, between two searches, at most once after each search, and
+  // with oe low. The one exception is the power-up load, on the first
+  // falling edge that sees done, which goes ahead whatever oe does.
+  time last_fall = 0;
+  time power_up_edge = 0;
+  bit  done_seen = 0;
+  time last_load = 0;
+  int  loads_since_search = 0;
+  int  oe_high_changes = 0;
+
+  always @(negedge clk)
+    if (rst_n === 1'b1) begin
+      last_fall = $time;
+      if (done === 1'b1 && !done_seen) begin
+        done_seen = 1;
+        power_up_edge = $time;
+      end
+    end
+
+  always @(negedge rst_n) begin
+    done_seen = 0;
+    loads_since_search = 0;
+  end
+
+  always @(negedge cal_en)
+    loads_since_search = 0;
+
+  always @(pd_code, pu_code)
+    if (rst_n === 1'b1 && reset_seen && $time != last_load) begin
+      last_load = $time;
+      loads_since_search++;
+      if (clk !== 1'b0 || $time != last_fall)
+        fail($sformatf("live codes changed at %0t, off a falling clock edge", $time));
+      if (done !== 1'b1)
+        fail($sformatf("live codes changed at %0t before done", $time));
+      if (cal_en !== 1'b0)
+        fail($sformatf("live codes changed at %0t during a search", $time));
+      if (loads_since_search > 1)
+        fail($sformatf("live codes changed again at %0t after the same search (pd_code %0d pu_code %0d), not on one edge",
+                       $time, pd_code, pu_code));
+      if (oe !== 1'b0 && !(done_seen && $time == power_up_edge)) begin
+        oe_high_changes++;
+        fail($sformatf("live codes changed at %0t while oe was high (pd_code %0d pu_code %0d)",
+                       $time, pd_code, pu_code));
+      end
+      #0 if (pd_code !== pd_copy)
+        fail($sformatf("pd_code %0d at %0t differs from pd_copy %0d", pd_code, $time, pd_copy));
     end
 
   // Reference codes from the model's equations
@@ -90,10 +171,21 @@ module escal_ctrl_tb;
   endfunction
 
   // Parameter files
+  // Every corner comes from the folder of the file given to the model.
+  function automatic string params_folder();
+    string given;
+    if (!$value$plusargs("escal_params=%s", given))
+      return "";
+    for (int k = given.len() - 1; k >= 0; k--)
+      if (given.substr(k, k) == "/")
+        return given.substr(0, k);
+    return "./";
+  endfunction
+
   task automatic load_corner(input string corner, output bit ok);
     string path;
     int    fd;
-    path = {"model/params/", corner, ".txt"};
+    path = {params_folder(), corner, ".txt"};
     fd = $fopen(path, "r");
     ok = fd != 0;
     if (!ok) begin
@@ -104,10 +196,17 @@ module escal_ctrl_tb;
     end
   endtask
 
+  function automatic int corner_index(input string corner);
+    for (int k = 0; k < 5; k++)
+      if (corner_names[k] == corner)
+        return k;
+    return -1;
+  endfunction
+
   // Reset
   task automatic check_reset_values(input string where);
     if (cal_en !== 1'b0 || sel_pu !== 1'b0 || done !== 1'b0 || pd_try !== 5'd0 || pu_try !== 5'd0
-        || pd_code !== 5'd0 || pu_code !== 5'd0)
+        || pd_copy !== 5'd0 || pd_code !== 5'd0 || pu_code !== 5'd0)
       fail($sformatf("%s: outputs not at reset values while rst_n is low at %0t", where, $time));
   endtask
 
@@ -127,8 +226,9 @@ module escal_ctrl_tb;
   endtask
 
   // Rising edges from the rst_n rise up to the one that raises done
-  task automatic run_to_done(input string where, output int cycles);
-    cycles = 0;
+  // The live codes must load on the falling edge after it.
+  task automatic run_to_done(input string where, output int cycles, input int counted = 0);
+    cycles = counted;
     while (done !== 1'b1 && cycles < WAIT_LIMIT) begin
       @(posedge clk) #1;
       cycles++;
@@ -137,6 +237,12 @@ module escal_ctrl_tb;
       fail($sformatf("%s: no done within %0d cycles", where, WAIT_LIMIT));
     else if (cycles > DONE_LIMIT)
       fail($sformatf("%s: done after %0d cycles, limit %0d", where, cycles, DONE_LIMIT));
+    @(negedge clk) #1;
+    if (pd_code !== pd_copy)
+      fail($sformatf("%s: pd_code %0d half a cycle after done, pd_copy %0d", where, pd_code, pd_copy));
+    if ((pd_code != 5'd0 || pu_code != 5'd0) && last_load != power_up_edge)
+      fail($sformatf("%s: live codes loaded at %0t, not on the falling edge after done at %0t",
+                     where, last_load, power_up_edge));
   endtask
 
   task automatic calibrate(input string where, output int cycles);
@@ -155,16 +261,34 @@ module escal_ctrl_tb;
       fail($sformatf("%s: pu_code %0d, reference %0d at pd_code %0d", where, pu_code, expect_pu, pd_code));
   endtask
 
+  // Live codes against a corner's power-up codes
+  task automatic check_power_up_codes(input string where, input string corner);
+    int index;
+    index = corner_index(corner);
+    if (index < 0 || !power_up_known[index]) begin
+      fail($sformatf("%s: no power-up codes recorded at corner %s", where, corner));
+    end else if (pd_code !== power_up_pd[index] || pu_code !== power_up_pu[index]) begin
+      fail($sformatf("%s: pd_code %0d pu_code %0d, power-up codes at %s %0d %0d", where, pd_code, pu_code,
+                     corner, power_up_pd[index], power_up_pu[index]));
+    end
+    check_codes(where);
+  endtask
+
   // Corners
   task automatic corner_run(input string corner);
     bit  ok;
     int  cycles;
+    int  index;
     real zpu;
     real zpd;
     load_corner(corner, ok);
     if (ok) begin
       calibrate({"corner ", corner}, cycles);
       check_codes({"corner ", corner});
+      index = corner_index(corner);
+      power_up_pd[index] = pd_code;
+      power_up_pu[index] = pu_code;
+      power_up_known[index] = 1;
       zpu = model.zpu_ohm(pu_code);
       zpd = model.zpd_ohm(pd_code);
       if (zpu < WINDOW_LOW || zpu > WINDOW_HIGH)
@@ -217,7 +341,7 @@ module escal_ctrl_tb;
   endtask
 
   // Reset within a phase
-  // The edge counts place the reset in the named phase of the 28-cycle run,
+  // The edge counts place the reset in the named phase of the 30-cycle run,
   // and the outputs confirm it before rst_n falls. Icarus mis-compiles a case
   // on a string, so the phase is matched with if.
   function automatic bit in_phase(input string phase);
@@ -261,6 +385,251 @@ module escal_ctrl_tb;
     force_cmp = 1'b0;
   endtask
 
+  // Requests
+  // cal_req is asynchronous, so it moves away from the clock edges, and it
+  // stays high for a few cycles to pass the synchroniser.
+  task automatic request();
+    @(posedge clk) #3 cal_req = 1'b1;
+    repeat (REQUEST_CYCLES) @(posedge clk);
+    #3 cal_req = 1'b0;
+  endtask
+
+  // oe is launched on rising edges, as the user's logic does
+  task automatic drive_oe(input logic level);
+    @(posedge clk) #1 oe = level;
+  endtask
+
+  task automatic wait_search_start(input string where);
+    int cycles = 0;
+    while (cal_en !== 1'b1 && cycles < WAIT_LIMIT) begin
+      @(posedge clk) #1;
+      cycles++;
+    end
+    if (cal_en !== 1'b1)
+      fail($sformatf("%s: no search started within %0d cycles", where, WAIT_LIMIT));
+  endtask
+
+  // Until cal_en has stayed low for QUIET_CYCLES rising edges
+  task automatic wait_quiet(input string where);
+    int cycles = 0;
+    int low = 0;
+    while (low < QUIET_CYCLES && cycles < 4 * WAIT_LIMIT) begin
+      @(posedge clk) #1;
+      cycles++;
+      low = cal_en === 1'b0 ? low + 1 : 0;
+    end
+    if (low < QUIET_CYCLES)
+      fail($sformatf("%s: searches still running after %0d cycles", where, cycles));
+  endtask
+
+  task automatic check_searches(input string where, input int first, input int expected);
+    if (searches - first != expected)
+      fail($sformatf("%s: %0d searches after the requests, expected %0d", where, searches - first, expected));
+  endtask
+
+  // Power-up at one corner, then a request at another
+  task automatic drift(input string from, input string to);
+    bit    ok;
+    int    cycles;
+    int    first;
+    string where;
+    where = {"drift ", from, " to ", to};
+    load_corner(from, ok);
+    if (ok) begin
+      calibrate(where, cycles);
+      check_power_up_codes({where, ", power-up"}, from);
+      load_corner(to, ok);
+    end
+    if (ok) begin
+      first = searches;
+      request();
+      wait_quiet(where);
+      check_searches(where, first, 1);
+      check_power_up_codes(where, to);
+      if (done !== 1'b1)
+        fail($sformatf("%s: done low after the recalibration", where));
+      $display("%s: pd_code %0d pu_code %0d", where, pd_code, pu_code);
+    end
+  endtask
+
+  // Request during the power-up search
+  // The corner changes with the request, so only the recalibration after done
+  // can give the final codes.
+  task automatic request_during_power_up();
+    bit    ok;
+    int    cycles;
+    int    first;
+    string where;
+    where = "request during power-up";
+    load_corner("tt", ok);
+    if (ok) begin
+      restart(where);
+      first = searches;
+      repeat (10) @(posedge clk);
+      #3;
+      if (!in_phase("PD search"))
+        fail($sformatf("%s: controller not in the PD search 10 edges after release", where));
+      load_corner("slow_hot", ok);
+      request();
+      run_to_done(where, cycles, REQUEST_CYCLES + 11);
+      if (searches - first != 1 || cal_en !== 1'b0)
+        fail($sformatf("%s: a second search started before the power-up codes loaded", where));
+      wait_search_start(where);
+      if (done !== 1'b1)
+        fail($sformatf("%s: the request was served before done", where));
+      wait_quiet(where);
+      check_searches(where, first, 2);
+      check_power_up_codes(where, "slow_hot");
+    end
+  endtask
+
+  // Request while oe is high
+  // The search runs at once, the live codes wait out the whole oe burst, load
+  // on the falling edge of a one-cycle gap, and a request made during the wait
+  // is served after it.
+  task automatic request_with_oe_high();
+    bit         ok;
+    int         cycles;
+    int         first;
+    int         index;
+    logic [4:0] old_pd;
+    logic [4:0] old_pu;
+    time        gap_fall;
+    string      where;
+    where = "request with oe high";
+    load_corner("tt", ok);
+    if (ok) begin
+      calibrate(where, cycles);
+      old_pd = pd_code;
+      old_pu = pu_code;
+      load_corner("slow_hot", ok);
+    end
+    if (ok) begin
+      index = corner_index("slow_hot");
+      if (power_up_pd[index] == old_pd || power_up_pu[index] == old_pu)
+        fail($sformatf("%s: slow_hot and tt share a code, so the load cannot be seen", where));
+      first = searches;
+      drive_oe(1'b1);
+      request();
+      wait_search_start(where);
+      while (cal_en === 1'b1)
+        @(posedge clk) #1;
+      request();
+      repeat (OE_WAIT_CYCLES) begin
+        @(posedge clk) #1;
+        if (pd_code !== old_pd || pu_code !== old_pu)
+          fail($sformatf("%s: live codes %0d %0d at %0t while oe is high, before %0d %0d",
+                         where, pd_code, pu_code, $time, old_pd, old_pu));
+      end
+      check_searches({where, ", during the oe burst"}, first, 1);
+
+      // one-cycle gap in the burst
+      drive_oe(1'b0);
+      @(negedge clk) gap_fall = $time;
+      #1;
+      if (last_load != gap_fall)
+        fail($sformatf("%s: live codes did not change on the falling edge at %0t in the oe gap", where, gap_fall));
+      check_power_up_codes({where, ", oe gap"}, "slow_hot");
+      drive_oe(1'b1);
+
+      wait_quiet(where);
+      check_searches(where, first, 2);
+      check_power_up_codes(where, "slow_hot");
+      drive_oe(1'b0);
+    end
+  endtask
+
+  // Back-to-back requests
+  // The first pair puts the second rising edge into the PU search of the
+  // first recalibration, the second pair has both edges before any search.
+  task automatic back_to_back();
+    bit    ok;
+    int    cycles;
+    int    first;
+    string where;
+    where = "requests back to back";
+    load_corner("tt", ok);
+    if (ok) begin
+      calibrate(where, cycles);
+      load_corner("slow_hot", ok);
+    end
+    if (ok) begin
+      first = searches;
+      request();
+      wait_search_start(where);
+      while (sel_pu !== 1'b1)
+        @(posedge clk) #1;
+      repeat (4) @(posedge clk);
+      request();
+      wait_quiet(where);
+      check_searches({where, ", second in a search"}, first, 2);
+      check_power_up_codes({where, ", second in a search"}, "slow_hot");
+      load_corner("fast_cold", ok);
+    end
+    if (ok) begin
+      first = searches;
+      request();
+      request();
+      wait_quiet(where);
+      check_searches({where, ", two cycles apart"}, first, 2);
+      check_power_up_codes({where, ", two cycles apart"}, "fast_cold");
+    end
+  endtask
+
+  // RST_N during a recalibration
+  // oe is high from the reset on, to show that the power-up codes load
+  // whatever oe does.
+  task automatic reset_during_recalibration();
+    bit    ok;
+    int    cycles;
+    int    first;
+    int    release_edge;
+    string where;
+    where = "reset in a recalibration";
+    load_corner("tt", ok);
+    if (ok) begin
+      calibrate(where, cycles);
+      load_corner("fast_cold", ok);
+    end
+    if (ok) begin
+      request();
+      wait_search_start(where);
+      repeat (8) @(posedge clk);
+      #1 oe = 1'b1;
+      if (cal_en !== 1'b1 || sel_pu !== 1'b0 || pd_try == 5'd0 || done !== 1'b1)
+        fail($sformatf("%s: no PD search with done high 8 edges into the recalibration", where));
+
+      // asynchronous clear, well clear of both edges
+      #2 rst_n = 1'b0;
+      #1 check_reset_values(where);
+      repeat (2) begin
+        @(posedge clk) #1 check_reset_values(where);
+      end
+      @(negedge clk) #1 rst_n = 1'b1;
+      first = searches;
+
+      // release after two edges
+      release_edge = 0;
+      while (cal_en !== 1'b1 && release_edge < RELEASE_EDGES + 2) begin
+        @(posedge clk) #1;
+        release_edge++;
+        if (release_edge <= RELEASE_EDGES)
+          check_reset_values($sformatf("%s, rising edge %0d after release", where, release_edge));
+      end
+      if (release_edge != RELEASE_EDGES + 1)
+        fail($sformatf("%s: search began on rising edge %0d after release, expected %0d",
+                       where, release_edge, RELEASE_EDGES + 1));
+
+      run_to_done(where, cycles, release_edge);
+      if (cycles != base_cycles)
+        fail($sformatf("%s: done in %0d cycles, undisturbed %0d", where, cycles, base_cycles));
+      check_power_up_codes({where, ", power-up with oe high"}, "fast_cold");
+      wait_quiet(where);
+      check_searches(where, first, 1);
+      drive_oe(1'b0);
+    end
+  endtask
+
   initial begin
     $timeformat(-9, 0, " ns", 0);
 
@@ -282,15 +651,25 @@ module escal_ctrl_tb;
     rzq_sweep();
     hold_after_done();
 
-    reset_during("power-up wait", 3);
-    reset_during("PD search", 10);
-    reset_during("switch-over", 16);
-    reset_during("PU search", 22);
+    reset_during("power-up wait", 5);
+    reset_during("PD search", 12);
+    reset_during("switch-over", 18);
+    reset_during("PU search", 24);
 
     // Stuck high keeps every PD bit and drops every PU bit, stuck low the reverse
     stuck(1'b1, 5'd31, 5'd0);
     stuck(1'b0, 5'd0, 5'd31);
 
+    // recalibration
+    drift("tt", "slow_hot");
+    drift("tt", "fast_cold");
+    drift("slow", "fast");
+    request_during_power_up();
+    request_with_oe_high();
+    back_to_back();
+    reset_during_recalibration();
+
+    $display("oe_high_changes = %0d", oe_high_changes);
     $display("failures = %0d", failures);
     $finish;
   end

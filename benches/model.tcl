@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Model bench: block simulations, parameter fit, model calibration, and the transistors at both sets of codes
+# Model bench: block simulations, parameter fit, model calibration, the transistors at both sets of codes, and edges into an unseen load
 
 set root [pwd]
 source [file join $root model fit.tcl]
@@ -239,6 +239,23 @@ foreach edge {rise fall} {
         dict set parameters ${key}_${edge}_ns [expr {1e9 * [dict get [set $edge] $key]}]
     }
 }
+file rename -force [file join $dir edges.dat] [file join $dir edges_fit.dat]
+
+# Receiver threshold from the DC sweep, delays from the ramps
+set printed [run_deck model_rx.sp rx]
+need $printed {rx_threshold_v} rx
+set threshold [dict get $printed rx_threshold_v]
+if {[catch {
+    set data [read_wrdata [file join $dir rx.dat] {v(pad) v(dout) v(vdd)}]
+    set times [dict get $data time]
+    foreach {edge after} {rise 0.5e-9 fall 2.5e-9} {
+        dict set parameters rx_${edge}_ns [expr {1e9 * [receiver_delay $times [dict get $data v(pad)] \
+            [dict get $data v(dout)] $threshold [sample $times [dict get $data v(vdd)] $after] $edge $after]}]
+    }
+} message]} {
+    fail "rx: $message"
+}
+dict set parameters rx_threshold_v $threshold
 say pad_pf [expr {1e12 * [dict get $parameters pad_f]}]
 say gate_rise_ps [expr {1e12 * [dict get $rise gate]}]
 say gate_fall_ps [expr {1e12 * [dict get $fall gate]}]
@@ -250,6 +267,9 @@ say lag_rise_ps [expr {1e12 * [dict get $rise lag]}]
 say lag_fall_ps [expr {1e12 * [dict get $fall lag]}]
 say rise_ps [expr {1e12 * [dict get $rise delay]}]
 say fall_ps [expr {1e12 * [dict get $fall delay]}]
+say rx_threshold_v $threshold
+say rx_rise_ps [expr {1000 * [dict get $parameters rx_rise_ns]}]
+say rx_fall_ps [expr {1000 * [dict get $parameters rx_fall_ns]}]
 
 # Parameter file of this corner
 set paramsPath [file join $dir escal_params.txt]
@@ -257,7 +277,7 @@ write_params $paramsPath "ESCAL pad model at corner $env(SIGNOFF_CORNER), writte
 
 # Model calibration in Icarus
 set vvp [file join $dir model_cal.vvp]
-if {[catch {exec iverilog -g2012 -o $vvp [file join $root benches model_cal.sv] \
+if {[catch {exec iverilog -g2012 -o $vvp [file join $root benches model_cal.sv] [file join $root model escal_model.sv] \
         [file join $root model escal_pad_model.sv] [file join $root rtl escal_ctrl.sv]} message]} {
     fail "iverilog: $message"
 }
@@ -268,7 +288,33 @@ set model [dict create]
 foreach {-> key value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)\s*$} $log] {
     dict set model $key $value
 }
-need $model {model_done_cycles model_pu_code model_pd_code model_zpu_ohm model_zpd_ohm model_rise_ps model_fall_ps} vvp
+set modelKeys {model_done_cycles model_pu_code model_pd_code model_zpu_ohm model_zpd_ohm model_recal_cycles
+               model_recal_pu_code model_recal_pd_code model_rise_ps model_fall_ps}
+need $model $modelKeys vvp
+
+# Edges into a load that the fit never saw, 1 pF with no termination, at the
+# fit's codes: transistors, then the model
+set openOhm 1e12
+set openFarad 1e-12
+run_deck model_edges.sp edges_open [dict create pu_code $edgePu pd_code $edgePd load_ohm $openOhm load_f $openFarad \
+    term_fraction 0.5]
+file rename -force [file join $dir edges.dat] [file join $dir edges_open.dat]
+set vvp [file join $dir model_loads.vvp]
+set wave [file join $dir edges_open_model.dat]
+if {[catch {
+    exec iverilog -g2012 -o $vvp [file join $root benches model_loads.sv] [file join $root model escal_pad_model.sv]
+    exec vvp -n $vvp +escal_params=$paramsPath +pu_code=$edgePu +pd_code=$edgePd +load_ohm=$openOhm \
+        +load_f=$openFarad +term_fraction=0.5 +out=$wave
+} message]} {
+    fail "open load, model: $message"
+}
+if {[catch {
+    set openEdges [wave_edges [file join $dir edges_open.dat] $vdd]
+    set openModel [wave_edges $wave $vdd]
+    set edgeError [edge_error $openEdges $openModel]
+} message]} {
+    fail "open load: $message"
+}
 
 # Transistors at the model's codes
 set modelPu [dict get $model model_pu_code]
@@ -285,7 +331,7 @@ set atOwn [run_deck model_pad.sp pad_own [dict create pu_code $puCode pd_code $p
 need $atOwn {zpu_ohm zpd_ohm} pad_own
 
 # Figures
-foreach key {model_done_cycles model_pu_code model_pd_code model_zpu_ohm model_zpd_ohm model_rise_ps model_fall_ps} {
+foreach key $modelKeys {
     say $key [dict get $model $key]
 }
 say zpu_ohm [dict get $atModel zpu_ohm]
@@ -296,6 +342,15 @@ say pd_code $pdCode %d
 say cal_zpu_ohm [dict get $atOwn zpu_ohm]
 say cal_zpd_ohm [dict get $atOwn zpd_ohm]
 say codes_equal [expr {$modelPu == $puCode && $modelPd == $pdCode}] %d
+say recal_codes_equal [expr {[dict get $model model_recal_pu_code] == $modelPu
+                             && [dict get $model model_recal_pd_code] == $modelPd}] %d
+foreach edge {rise fall} {
+    foreach quantity {delay transition} {
+        say open_${edge}_${quantity}_ps [expr {1e12 * [dict get $openEdges ${edge}_$quantity]}]
+        say open_${edge}_${quantity}_model_ps [expr {1e12 * [dict get $openModel ${edge}_$quantity]}]
+    }
+}
+say edge_error_pct $edgeError
 say error_pct [worst [percent_error [dict get $model model_zpu_ohm] [dict get $atModel zpu_ohm]] \
                      [percent_error [dict get $model model_zpd_ohm] [dict get $atModel zpd_ohm]]]
 say calibration_error_pct [worst [percent_error [dict get $model model_zpu_ohm] [dict get $atOwn zpu_ohm]] \

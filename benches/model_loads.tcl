@@ -55,27 +55,20 @@ set loads {
 }
 
 # Both edges of one waveform, figures in picoseconds
-proc edges {path} {
+proc report {load suffix path} {
     global vdd
-    set data [read_wrdata $path {v(din) v(pad)}]
-    set times [dict get $data time]
-    set figures [dict create]
-    foreach {edge start settled} {rise 4.5e-9 14.5e-9 fall 14.5e-9 24.5e-9} {
-        set timing [edge_times $times [dict get $data v(din)] [dict get $data v(pad)] $vdd $start $settled $edge]
-        foreach quantity {delay transition} {
-            dict set figures ${edge}_$quantity [expr {1e12 * [dict get $timing $quantity]}]
-        }
-    }
-    return $figures
-}
-
-proc report {load suffix figures} {
-    dict for {name value} $figures {
-        say ${load}_${name}$suffix $value
+    dict for {name value} [wave_edges $path $vdd] {
+        say ${load}_${name}$suffix [expr {1e12 * $value}]
     }
 }
 
 set failures {}
+set vvp [file join $dir model_loads.vvp]
+file delete -force $vvp
+if {[catch {exec iverilog -g2012 -o $vvp [file join $root benches model_loads.sv] \
+        [file join $root model escal_pad_model.sv]} message]} {
+    lappend failures "model: $message"
+}
 foreach {load ohm farad} $loads {
 
     # transistors
@@ -85,21 +78,18 @@ foreach {load ohm farad} $loads {
         deck_figures model_edges.sp $load [dict create pu_code $pu pd_code $pd load_ohm $ohm load_f $farad \
             term_fraction $fraction]
         file rename [file join $dir edges.dat] $wave
-        report $load _ps [edges $wave]
+        report $load _ps $wave
     } message]} {
         lappend failures "$load, transistors: $message"
     }
 
     # model
-    set vvp [file join $dir ${load}_model.vvp]
     set wave [file join $dir ${load}_model.dat]
-    file delete -force $vvp $wave
+    file delete -force $wave
     if {[catch {
-        exec iverilog -g2012 -P model_loads.LOAD_OHM=$ohm -P model_loads.LOAD_F=$farad \
-            -P model_loads.TERM_FRACTION=$fraction -o $vvp [file join $root benches model_loads.sv] \
-            [file join $root model escal_pad_model.sv]
-        exec vvp -n $vvp +escal_params=$paramsPath +pu_code=$pu +pd_code=$pd +out=$wave
-        report $load _model_ps [edges $wave]
+        exec vvp -n $vvp +escal_params=$paramsPath +pu_code=$pu +pd_code=$pd +load_ohm=$ohm +load_f=$farad \
+            +term_fraction=$fraction +out=$wave
+        report $load _model_ps $wave
     } message]} {
         lappend failures "$load, model: $message"
     }

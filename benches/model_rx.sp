@@ -45,10 +45,10 @@ set num_threads=1
 dc vpad 0 $&sweep_top 0.5m
 let dout_level = v(dout) - v(vdd) / 2
 let rx_threshold_v = -1
-let second = -1
+let last = -1
 meas dc rx_threshold_v when dout_level=0 cross=1
-meas dc second when dout_level=0 cross=2
-if rx_threshold_v le 0 | second gt 0
+meas dc last when dout_level=0 cross=last
+if rx_threshold_v le 0 | last ne rx_threshold_v
   echo "error: DOUT does not cross half the supply once in the PAD sweep"
 else
   print rx_threshold_v

@@ -1,4 +1,4 @@
-ESCAL supply ramp: clamp current while VDD rises from 0 to 1.32 V in 10 us
+ESCAL supply ramp: clamp current while VDD rises from 0 to 1.32 V in 10 us, then in 3 us, 1 us and 100 ns
 .include $ROOT/build/netlist/escal_pu_unit.spice
 .include $ROOT/build/netlist/escal_pd_unit.spice
 .include $ROOT/build/netlist/escal_pu_half.spice
@@ -12,7 +12,8 @@ ESCAL supply ramp: clamp current while VDD rises from 0 to 1.32 V in 10 us
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply ramp through about 1.5 ohm
-vsup vsups 0 pwl(0 0 10u 1.32)
+.param tramp=10u
+vsup vsups 0 pwl(0 0 {tramp} 1.32)
 xrsup vsups vdd 0 rppd w=200e-6 l=1e-6 b=0
 
 * pad with its inputs tied low, PAD open apart from the bond pad
@@ -38,18 +39,57 @@ xdload dload dout vdd 0 sg13g2_buf_1
 .save v(vdd) @n.xdut.xclamp.xmclamp.nsg13_lv_nmos[ids]
 
 .control
-tran 10n 14u
-
-let tend = time[length(time) - 1]
-let clamp = abs(@n.xdut.xclamp.xmclamp.nsg13_lv_nmos[ids])
-let clamp_pk = -1
-let vdd_end = -1
-meas tran clamp_pk max clamp
-meas tran vdd_end find v(vdd) at=13u
-if tend < 13.99u | clamp_pk < 0 | vdd_end < 1.3
-  echo "error: ramp did not complete"
-else
-  let clamp_peak_ma = 1000 * clamp_pk
+* The 10 us ramp is the row; the faster ones are figures for the datasheet.
+let clamp_peak_ma = -1
+let clamp_peak_1us_ma = -1
+let clamp_peak_100ns_ma = -1
+let clamp_on_1us_us = -1
+let clamp_peak_3us_ma = -1
+let clamp_on_3us_us = -1
+let clamp_on_100ns_us = -1
+foreach ramp 10u 3u 1u 100n
+  alterparam tramp=$ramp
+  reset
+  let ramp_s = $ramp
+  let stop_s = ramp_s + 4u
+  let step_s = stop_s / 1400
+  let settled_s = ramp_s + 3u
+  tran $&step_s $&stop_s
+  let tend = time[length(time) - 1]
+  let clamp = abs(@n.xdut.xclamp.xmclamp.nsg13_lv_nmos[ids])
+  let clamp_pk = -1
+  let vdd_end = -1
+  let clamp_on = 0
+  let clamp_off = 0
+  meas tran clamp_pk max clamp
+  if clamp_pk > 2m
+    meas tran clamp_on when clamp=1m rise=1
+    meas tran clamp_off when clamp=1m fall=last
+  end
+  meas tran vdd_end find v(vdd) at=$&settled_s
+  if tend < stop_s * 0.999 | clamp_pk < 0 | vdd_end < 1.3
+    echo "error: $ramp ramp did not complete"
+  else
+    if ramp_s > 5u
+      let clamp_peak_ma = 1000 * clamp_pk
+    end
+    if ramp_s < 5u & ramp_s > 2u
+      let clamp_peak_3us_ma = 1000 * clamp_pk
+      let clamp_on_3us_us = 1e6 * (clamp_off - clamp_on)
+    end
+    if ramp_s < 2u & ramp_s > 500n
+      let clamp_peak_1us_ma = 1000 * clamp_pk
+      let clamp_on_1us_us = 1e6 * (clamp_off - clamp_on)
+    end
+    if ramp_s < 500n
+      let clamp_peak_100ns_ma = 1000 * clamp_pk
+      let clamp_on_100ns_us = 1e6 * (clamp_off - clamp_on)
+    end
+  end
+end
+if clamp_peak_ma >= 0 & clamp_peak_3us_ma >= 0 & clamp_peak_1us_ma >= 0 & clamp_peak_100ns_ma >= 0
+  print clamp_peak_3us_ma clamp_peak_1us_ma clamp_peak_100ns_ma
+  print clamp_on_3us_us clamp_on_1us_us clamp_on_100ns_us
   print clamp_peak_ma
 end
 .endc

@@ -140,6 +140,62 @@ proc edge_times {times din pad vdd start settled direction} {
     return $edge
 }
 
+# Both edges of a pad waveform in a wrdata file with v(din) and v(pad), in
+# seconds: DIN rises at 5 ns and falls at 15 ns, and each edge settles within
+# 9.5 ns
+proc wave_edges {path vdd} {
+    set data [read_wrdata $path {v(din) v(pad)}]
+    set times [dict get $data time]
+    set figures [dict create]
+    foreach {edge start settled} {rise 4.5e-9 14.5e-9 fall 14.5e-9 24.5e-9} {
+        set timing [edge_times $times [dict get $data v(din)] [dict get $data v(pad)] $vdd $start $settled $edge]
+        foreach quantity {delay transition} {
+            dict set figures ${edge}_$quantity [dict get $timing $quantity]
+        }
+    }
+    return $figures
+}
+
+# Largest error in percent of the model's delays and transitions, both
+# edges, against the transistors'
+proc edge_error {transistors model} {
+    set errors {}
+    foreach edge {rise fall} {
+        foreach quantity {delay transition} {
+            set key ${edge}_$quantity
+            foreach figures [list $transistors $model] side {transistors model} {
+                if {[catch {dict exists $figures $key} exists] || !$exists} {
+                    error "the $side give no $key"
+                }
+            }
+            if {!([dict get $transistors $key] > 0)} {
+                error "the transistors' $key of '[dict get $transistors $key]' is not a positive number"
+            }
+            lappend errors [percent_error [dict get $model $key] [dict get $transistors $key]]
+        }
+    }
+    return [worst {*}$errors]
+}
+
+# Receiver delay, in seconds, from the pad crossing the threshold to DOUT
+# crossing half the supply in the same direction, both after time after
+proc receiver_delay {times pad dout threshold vdd direction after} {
+    if {[llength $pad] != [llength $times] || [llength $dout] != [llength $times]} {
+        error "PAD, DOUT and time differ in length"
+    }
+    foreach value [concat $times $pad $dout [list $threshold $vdd]] {
+        if {![is_number $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    set padTime [crossing $times $pad $threshold $direction $after]
+    set doutTime [crossing $times $dout [expr {$vdd / 2}] $direction $after]
+    if {$doutTime < $padTime} {
+        error "DOUT switches before the pad crosses the threshold"
+    }
+    return [expr {$doutTime - $padTime}]
+}
+
 # Knee voltage of a driver whose current saturates as tanh(Vds / knee), from
 # its current at a drop of 2 * half over its current at a drop of half. The
 # ratio is 2 for a resistor and falls toward 1 as the driver saturates.
@@ -338,7 +394,7 @@ proc write_params {path header parameters} {
     set names {vdd rzq pu_leg0_s pu_leg1_s pu_leg2_s pu_leg3_s pu_leg4_s pd_leg0_s pd_leg1_s pd_leg2_s
                pd_leg3_s pd_leg4_s pu_half_s pd_half_s pu_rail_ohm pd_rail_ohm pu_finger_s pd_finger_s
                pd_half_finger_s vos_pd_v vos_pu_v pu_knee_v pd_knee_v pre_rise_ns pre_fall_ns ramp_rise_ns ramp_fall_ns lag_rise_ns
-               lag_fall_ns pad_f}
+               lag_fall_ns pad_f rx_threshold_v rx_rise_ns rx_fall_ns}
     set lines [list "# $header"]
     foreach name $names {
         if {![dict exists $parameters $name] || ![is_number [dict get $parameters $name]]} {

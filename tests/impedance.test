@@ -67,6 +67,10 @@ test impedance-1.6 {pad above VDD in the pull-up window} -body {
     run $file -pu 1.9e-9 2e-9 -pd 3e-9 4e-9
 } -match glob -result {failed: *not positive*}
 
+test impedance-1.7 {suffix on both names} -body {
+    run $driven -pu 1e-9 2e-9 -pd 3e-9 4e-9 -suffix _before
+} -result "zpu_before_ohm = 40\nzpd_before_ohm = 50"
+
 # missing and garbled input
 test impedance-2.1 {missing file} -body {
     run [file join $scratch nothing.txt] -pu 1e-9 2e-9 -pd 3e-9 4e-9
@@ -114,6 +118,12 @@ test impedance-2.10 {garbled options} -body {
         [run $driven -pu 1e-9 2n -pd 3e-9 4e-9] \
         [run -pu 1e-9 2e-9 -pd 3e-9 4e-9]
 } -match glob -result {{failed: *missing -pd*} {failed: *not a number*} {failed: *unknown option*} {failed: *not a number*} {failed: *missing FILE*}}
+
+test impedance-2.11 {suffix missing or not a word} -body {
+    list [run $driven -pu 1e-9 2e-9 -pd 3e-9 4e-9 -suffix] \
+        [run $driven -pu 1e-9 2e-9 -pd 3e-9 4e-9 -suffix "before window"] \
+        [run $driven -pu 1e-9 2e-9 -pd 3e-9 4e-9 -suffix -window]
+} -match glob -result {{failed: *-suffix needs*} {failed: *-suffix needs*} {failed: *-suffix needs*}}
 
 
 test impedance-3.1 {calibration window: in, one leg out, done late} -body {

@@ -291,6 +291,99 @@ test worst-2 {nothing or a garbled value fails} -body {
     list [catch {worst}] [catch {worst 1.0 nan}]
 } -result {1 1}
 
+# Pad waveforms in wrdata form: DIN steps up at 5 ns and down at 15 ns. The
+# pad rises from 0.1 V to 1.1 V 400 ps after DIN with a time constant of
+# 100 ps, and falls back 300 ps after DIN with one of 150 ps.
+proc write_wave {path} {
+    set lines [list "time v(din) v(pad)"]
+    for {set step 0} {$step <= 12500} {incr step} {
+        set t [expr {$step * 2e-12}]
+        set din [expr {$t >= 5e-9 && $t < 15e-9 ? 1.2 : 0.0}]
+        if {$t < 15e-9} {
+            set moved [expr {$t <= 5.4e-9 ? 0.0 : 1.0 - exp(-($t - 5.4e-9) / 100e-12)}]
+            set pad [expr {0.1 + 1.0 * $moved}]
+        } else {
+            set moved [expr {$t <= 15.3e-9 ? 0.0 : 1.0 - exp(-($t - 15.3e-9) / 150e-12)}]
+            set pad [expr {1.1 - 1.0 * $moved}]
+        }
+        lappend lines [format "%.6e %.6e %.6e" $t $din $pad]
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+test wave-edges-1 {both edges of a waveform file give their own delays and transitions} -body {
+    set path [file join $scratch wave.dat]
+    write_wave $path
+    set edges [wave_edges $path 1.2]
+    file delete $path
+    list [near [dict get $edges rise_delay] [expr {0.4e-9 + 100e-12 * log(2)}] 2e-12] \
+        [near [dict get $edges rise_transition] [expr {100e-12 * log(4)}] 2e-12] \
+        [near [dict get $edges fall_delay] [expr {0.3e-9 + 150e-12 * log(2)}] 2e-12] \
+        [near [dict get $edges fall_transition] [expr {150e-12 * log(4)}] 2e-12]
+} -result {1 1 1 1}
+
+test wave-edges-2 {a garbled value or a missing pad column fails} -body {
+    list [catch {wave_edges [file join $root tests cases model_edges_garbled.dat] 1.2} message] \
+        [string match {*'0.0x' is not a number*} $message] \
+        [catch {wave_edges [file join $root tests cases model_edges_no_pad.dat] 1.2} message] \
+        [string match {*no column 'v(pad)'*} $message] \
+        [catch {wave_edges [file join $scratch nothing.dat] 1.2}]
+} -result {1 1 1 1 1}
+
+# Edge error of the model against the transistors
+set reference {rise_delay 500e-12 rise_transition 100e-12 fall_delay 400e-12 fall_transition 200e-12}
+
+test edge-error-1 {the largest of the four errors, above or below the reference} -body {
+    list [near [edge_error $reference {rise_delay 510e-12 rise_transition 100e-12 fall_delay 400e-12 \
+                                       fall_transition 170e-12}] 15.0 1e-9] \
+        [near [edge_error $reference {rise_delay 500e-12 rise_transition 92e-12 fall_delay 404e-12 \
+                                       fall_transition 200e-12}] 8.0 1e-9]
+} -result {1 1}
+
+test edge-error-2 {the worst is found whichever edge holds it} -body {
+    list [near [edge_error $reference {rise_delay 550e-12 rise_transition 100e-12 fall_delay 400e-12 \
+                                       fall_transition 202e-12}] 10.0 1e-9] \
+        [near [edge_error $reference {rise_delay 505e-12 rise_transition 100e-12 fall_delay 400e-12 \
+                                       fall_transition 220e-12}] 10.0 1e-9]
+} -result {1 1}
+
+test edge-error-3 {a missing, garbled or zero figure fails} -body {
+    list [catch {edge_error $reference [dict remove $reference fall_transition]} message] $message \
+        [catch {edge_error $reference [dict replace $reference rise_delay 5x]} message] $message \
+        [catch {edge_error [dict replace $reference fall_delay 0] $reference} message] $message \
+        [catch {edge_error {rise_delay} $reference} message] $message
+} -result {1 {the model give no fall_transition} 1 {cannot compare '5x' with '500e-12'}\
+ 1 {the transistors' fall_delay of '0' is not a positive number} 1 {the transistors give no rise_delay}}
+
+# Receiver delay: the pad ramps from 0 V at 1 ns to 1.2 V at 1.2 ns and back
+# from 3 ns to 3.2 ns, DOUT steps up at 1.15 ns and down at 3.2 ns
+set rxTimes {}
+set rxPad {}
+set rxDout {}
+for {set step 0} {$step <= 4000} {incr step} {
+    set t [expr {$step * 1e-12}]
+    lappend rxTimes $t
+    lappend rxPad [expr {max(0.0, min(1.2, 6e9 * ($t - 1e-9), 1.2 - 6e9 * ($t - 3e-9)))}]
+    lappend rxDout [expr {$t >= 1.15e-9 && $t < 3.2e-9 ? 1.2 : 0.0}]
+}
+
+test rx-1 {rising and falling delays run from the threshold crossing to DOUT at half the supply} -body {
+    list [near [receiver_delay $rxTimes $rxPad $rxDout 0.5 1.2 rise 0.5e-9] [expr {1.15e-9 - 1.0e-9 - 0.5 / 6e9}] 1e-12] \
+        [near [receiver_delay $rxTimes $rxPad $rxDout 0.5 1.2 fall 2.5e-9] [expr {3.2e-9 - 3.0e-9 - 0.7 / 6e9}] 1e-12]
+} -result {1 1}
+
+test rx-2 {DOUT ahead of the pad fails} -body {
+    receiver_delay $rxTimes $rxPad $rxDout 1.1 1.2 rise 0.5e-9
+} -returnCodes error -result {DOUT switches before the pad crosses the threshold}
+
+test rx-3 {a garbled value, a column cut short or no crossing fails} -body {
+    list [catch {receiver_delay $rxTimes [lreplace $rxPad 10 10 0.1x] $rxDout 0.5 1.2 rise 0.5e-9} message] $message \
+        [catch {receiver_delay $rxTimes $rxPad [lrange $rxDout 1 end] 0.5 1.2 rise 0.5e-9} message] $message \
+        [catch {receiver_delay $rxTimes $rxPad $rxDout 1.3 1.2 rise 0.5e-9} message] $message
+} -result {1 {'0.1x' is not a number} 1 {PAD, DOUT and time differ in length} 1 {no rise through 1.3 after 0.5e-9}}
+
 # Parameter file
 test params-1 {a missing parameter is refused} -body {
     write_params [file join $scratch p.txt] test [dict create vdd 1.2]
@@ -298,9 +391,11 @@ test params-1 {a missing parameter is refused} -body {
 
 # The model's equations and calibration in Icarus, on hand-written parameters:
 # 800 ohm units, fingers of a sixth of a unit, rails of 0.25 and 0.2 ohm, 1 mV trip
+set caseParams [file join $root tests cases escal_model_params.txt]
+
 proc model_run {params} {
     set vvp [file join $::scratch model.vvp]
-    exec iverilog -g2012 -o $vvp [file join $::root benches model_cal.sv] \
+    exec iverilog -g2012 -o $vvp [file join $::root benches model_cal.sv] [file join $::root model escal_model.sv] \
         [file join $::root model escal_pad_model.sv] [file join $::root rtl escal_ctrl.sv]
     set status [catch {exec vvp -n $vvp +escal_params=$params +edge_pu=19 +edge_pd=19} log]
     file delete $vvp
@@ -311,17 +406,24 @@ proc model_run {params} {
 }
 
 test model-1 {calibration lands on code 19 at both sides with the impedances of the equations} -body {
-    set log [model_run [file join $root tests cases model_params.txt]]
+    set log [model_run $caseParams]
     regexp {model_pd_code = (\d+)} $log -> pd
     regexp {model_pu_code = (\d+)} $log -> pu
     regexp {model_zpu_ohm = (\S+)} $log -> zpu
     regexp {model_zpd_ohm = (\S+)} $log -> zpd
     regexp {model_done_cycles = (\d+)} $log -> cycles
     list $pd $pu [near $zpu [expr {0.25 + 1 / 24.375e-3}] 1e-3] [near $zpd [expr {0.2 + 1 / 24.375e-3}] 1e-3] $cycles
-} -result {19 19 1 1 28}
+} -result {19 19 1 1 30}
+
+test model-4 {a recalibration with OE low loads the power-up codes again} -body {
+    set log [model_run $caseParams]
+    regexp {model_recal_pd_code = (\d+)} $log -> pd
+    regexp {model_recal_pu_code = (\d+)} $log -> pu
+    list $pd $pu
+} -result {19 19}
 
 test model-3 {the model's edges into 3 pF and 50 ohm follow the fit's stepping of them} -body {
-    set log [model_run [file join $root tests cases model_params.txt]]
+    set log [model_run $caseParams]
     regexp {model_rise_ps = (\S+)} $log -> rise
     regexp {model_fall_ps = (\S+)} $log -> fall
     set up [list [expr {1 / (0.25 + 1 / 24.375e-3)}] 1.2 0.9 0.6]
@@ -332,11 +434,45 @@ test model-3 {the model's edges into 3 pF and 50 ohm follow the fit's stepping o
 } -result {1 1}
 
 test model-2 {a parameter file without one value stops the model} -body {
-    set channel [open [file join $root tests cases model_params.txt] r]
+    set channel [open $caseParams r]
     set text [read $channel]
     close $channel
     set broken [makeFile [regsub -line {^vos_pu_v.*$} $text {}] broken.txt]
-    list [catch {model_run $broken} message] [string match *vos_pu_v* $message]
+    set noReceiver [makeFile [regsub -line {^rx_threshold_v.*$} $text {}] no_receiver.txt]
+    list [catch {model_run $broken} message] [string match *vos_pu_v* $message] \
+        [catch {model_run $noReceiver} message] [string match *rx_threshold_v* $message]
+} -result {1 1 1 1}
+
+# Receiver and load inputs with the drivers off: 50 ohm and 2 pF in all give
+# the pad a time constant of 100 ps toward the load's voltage
+proc receiver_run {} {
+    set vvp [file join $::scratch receiver.vvp]
+    exec iverilog -g2012 -o $vvp [file join $::root tests cases model_receiver.sv] \
+        [file join $::root model escal_pad_model.sv]
+    set status [catch {exec vvp -n $vvp +escal_params=$::caseParams} log]
+    file delete $vvp
+    if {$status} {
+        error $log
+    }
+    return $log
+}
+
+test model-5 {DOUT follows the pad through the threshold one receiver delay later, and IE} -body {
+    set changes [regexp -all -inline {dout ([01]) at (\S+)} [receiver_run]]
+    set expected [list 1 [expr {10.0 + 0.1 * log(2.5) + 0.05}] 0 [expr {20.0 + 0.1 * log(1 / 0.6) + 0.08}] \
+        1 [expr {30.0 + 0.1 * log(2.5) + 0.05}] 0 40.08 1 45.05 0 [expr {60.0 + 0.05 * log(0.7 / 0.3) + 0.08}]]
+    set result [list [llength $changes]]
+    foreach {-> level time} $changes {expectLevel expectTime} $expected {
+        lappend result [expr {$level == $expectLevel && [near $time $expectTime 0.002]}]
+    }
+    set result
+} -result {18 1 1 1 1 1 1}
+
+test model-6 {with no load conductance the pad keeps its level, and it follows a load that changes} -body {
+    set log [receiver_run]
+    regexp {floating_v = (\S+)} $log -> floating
+    regexp {settled_v = (\S+)} $log -> settled
+    list [near $floating 1.0 1e-3] [near $settled 0.3 1e-3]
 } -result {1 1}
 
 cleanupTests

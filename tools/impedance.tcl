@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Driver impedance from an ngspice wrdata file
 
-set usage "usage: tclsh tools/impedance.tcl FILE -pu T1 T2 -pd T3 T4 \[-pad v(pad)\] \[-vdd v(vdd)\] \[-vss v(vss)\] \[-current i(vpad)\] \[-window LOW HIGH -cycles DONE MAX\]"
+set usage "usage: tclsh tools/impedance.tcl FILE -pu T1 T2 -pd T3 T4 \[-pad v(pad)\] \[-vdd v(vdd)\] \[-vss v(vss)\] \[-current i(vpad)\] \[-window LOW HIGH -cycles DONE MAX\] \[-suffix TEXT\]"
 
 source [file join [file dirname [info script]] wrdata.tcl]
 
@@ -45,7 +45,7 @@ if {[llength $argv] == 0 || [string match -* [lindex $argv 0]]} {
     fail "missing FILE\n$usage"
 }
 set arguments [lassign $argv path]
-array set option {-pad v(pad) -vdd v(vdd) -vss v(vss) -current i(vpad)}
+array set option {-pad v(pad) -vdd v(vdd) -vss v(vss) -current i(vpad) -suffix ""}
 while {[llength $arguments] > 0} {
     set arguments [lassign $arguments key]
     switch -- $key {
@@ -79,6 +79,12 @@ while {[llength $arguments] > 0} {
             }
             set arguments [lassign $arguments option($key)]
         }
+        -suffix {
+            if {[llength $arguments] == 0 || ![regexp {^\w+$} [lindex $arguments 0]]} {
+                fail "-suffix needs a word of letters, digits and underscores\n$usage"
+            }
+            set arguments [lassign $arguments option($key)]
+        }
         default {
             fail "unknown option '$key'\n$usage"
         }
@@ -101,13 +107,13 @@ if {[catch {
 } message]} {
     fail $message
 }
-puts [format "zpu_ohm = %.6g" $pullup]
-puts [format "zpd_ohm = %.6g" $pulldown]
+puts [format "zpu%s_ohm = %.6g" $option(-suffix) $pullup]
+puts [format "zpd%s_ohm = %.6g" $option(-suffix) $pulldown]
 
 # both impedances in the window and done in time
 if {[info exists option(-window)]} {
     lassign $option(-window) low high
     lassign $option(-cycles) done most
     set inside [expr {$low <= $pullup && $pullup <= $high && $low <= $pulldown && $pulldown <= $high && $done <= $most}]
-    puts "in_window = $inside"
+    puts "in_window$option(-suffix) = $inside"
 }
