@@ -152,7 +152,8 @@ model-codes: build
 # Model edges against transistor edges across loads, by hand outside CI like
 # the crossings. The table is written even when a corner fails, and make
 # fails after it.
-LOADS_COMMAND := signoff sim corners/escal_loads.toml model_loads --corner tt,slow,fast --samples 0 -j 3 \
+LOADS_JOBS ?= 3
+LOADS_COMMAND := signoff sim corners/escal_loads.toml model_loads --corner tt,slow,fast --samples 0 -j $(LOADS_JOBS) \
                  --out build/model_loads
 
 .PHONY: model-loads

@@ -20,14 +20,37 @@ corner. After reset the controller enables the replicas and waits four clock
 cycles. It then searches the pull-down code bit by bit with a replica at ZQ
 against RZQ, keeping a bit while ZQ stays above VREF. It loads that code into a
 copy of the pull-down replica, searches the pull-up code against the copy at
-the node MID, and raises DONE 28 cycles after reset release. The half unit
-rounds the truncating search to the nearest code, and because both searches
-use the same comparator against the same pull-down replica, the comparator's
-offset cancels in the pull-up to first order. The comparator is clocked only
-while CAL_EN is high, so nothing switches in the calibration path after DONE.
+the node MID, and raises DONE 30 cycles after reset release (two of them in
+the reset synchroniser). Both codes reach the drivers half a cycle later. The
+half unit rounds the truncating search to the nearest code, and because both
+searches use the same comparator against the same pull-down replica, the
+comparator's offset cancels in the pull-up to first order. The comparator is
+clocked only while CAL_EN is high, so nothing switches in the calibration
+path between searches.
 
-A reset during a search starts it again from the beginning. The codes hold
-until the next reset.
+RST_N clears the controller at once and its release is synchronised to CLK by
+two flops. A reset during a search starts it again from the beginning.
+
+Recalibration
+~~~~~~~~~~~~~
+
+The impedance at a fixed code drifts with temperature and supply, so the pad
+can be calibrated again without a reset, as a DDR memory does with its short
+calibration. A rising edge on CAL_REQ runs both searches again into shadow
+codes while the live codes keep driving the pad, and DONE stays high. The
+search takes 30 cycles from the request (three of them in the request's
+synchroniser). The two live codes then take the new values together on the
+first falling CLK edge that finds OE low. OE is expected to change on rising
+CLK edges, so the new codes have half a cycle to settle before the drivers
+can turn on, and they never change while OE is high. A request made during a
+search is kept and served after it, and requests that come closer together
+than one search are served once more after the search in progress.
+
+The user requests a recalibration while the bus is idle, for instance during
+a refresh, and leaves OE low for at least one cycle after the search. Until
+then the old codes keep driving, which is safe because they change by at most
+a few codes. The interval between requests follows from the drift in the
+section on drift below.
 
 Ports
 -----
@@ -49,10 +72,13 @@ Ports
      - data to drive
    * - OE
      - in
-     - output enable, high to drive
+     - output enable, high to drive, changed on rising CLK edges
+   * - IE
+     - in
+     - receiver enable, high to receive; low turns the receiver's input stage off and holds DOUT low
    * - DOUT
      - out
-     - received data
+     - received data, low while IE is low
    * - VREF
      - in
      - VDD/2 from the board, at most 500 ohm source
@@ -61,10 +87,13 @@ Ports
      - calibration clock, 100 MHz
    * - RST_N
      - in
-     - active-low reset, starts a calibration on release
+     - active-low reset, asserted at once, released on the second CLK edge; starts a calibration
+   * - CAL_REQ
+     - in
+     - recalibration request on its rising edge, while the bus is idle
    * - DONE
      - out
-     - high when both codes are loaded
+     - high once the power-up codes are loaded, and through every recalibration
    * - VDD, VSS
      - supply
      - 1.2 V core supply and ground
@@ -282,23 +311,10 @@ distance from the worst value to the nearest limit.
      - 0.481 units
      - extracted stage
      - same, bench steps
-   * - escal_out farthest N+ from a substrate tie, LU.b (um)
-     - at most 20
-     - 7.36
-     - 12.6 um
-     - layout
-     - ``make layout-rules``
-   * - escal_out spaces beside wide lines under the rule
-     - 0
-     - 0
-     - none
-     - layout
-     - ``make layout-rules``
 
-The last two rows are measured by ``tools/layout_rules.py`` on the GDS. The
-sign-off does not accept a command bench that reads no netlist, so both stay
-open in ``signoff/pending`` and ``make test`` runs ``make layout-rules`` in
-their place. The leakage stretch goal is not met. Of the 9.15 uA at fast the clamp
+The DRC row runs the kit deck's whole rule set, latch-up (LU.b) and the
+wide-metal spaces (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) among them, and the
+README lists the count of each. The leakage stretch goal is not met. Of the 9.15 uA at fast the clamp
 carries 5.65 uA (bench leakage), and in this kit a longer channel leaks more
 per micron, not less: an sg13_lv NMOS at ff, 100 C and 1.32 V leaks
 6.1 nA/um at 0.13 um and 41 nA/um at 0.5 um (an operating point of one

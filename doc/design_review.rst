@@ -153,10 +153,9 @@ is, what was changed, and the run that covers it. Runs are named by their bench
      - The sign-off refuses a command bench that measures the GDS alone, so
        LU.b and the wide-metal spacing cannot be its rows.
      - minor
-     - Both rows stay in ``signoff/pending`` with the tool's reason. ``make
-       layout-rules``, run by ``make test``, fails above 20 um or one error
-       (7.36 um and 0 on the drawn stage).
-     - ``make layout-rules``
+     - Withdrawn by finding C5: the sign-off's DRC runs these rules from the
+       kit deck, so the own script, its rows and both pending rows are gone.
+     - ``signoff run signoff/escal_out.toml`` (drc)
    * - 19
      - In the tail of the +1 kV pulse on PAD (from about 770 ns at tt, some
        4 mA left) the unpowered rail swings between 0.46 and 1.1 V with a
@@ -192,3 +191,70 @@ is, what was changed, and the run that covers it. Runs are named by their bench
        slew-rate-controlled pre-driver of later work.
      - bench model at every corner (``lag_fall_ps``); the rail currents were
        read in a scratch copy of the ``make model-loads`` deck at tt, not kept
+   * - C1
+     - Calibration holds only at the temperature where it ran. At a fixed
+       code the extracted stage gives 41.8/41.4 ohm at 0 C and 46.4/50.1 ohm
+       at 100 C (ss, 1.08 V, codes 22/22), and 39.2/40.3 ohm at 100 C and
+       35.8/33.5 ohm at 0 C (ff, 1.32 V, codes 18/19). Only RST_N restarts
+       the search, which drops both drivers to the half unit for 28 cycles.
+     - serious
+     - CAL_REQ runs both searches again into shadow codes while the live
+       codes drive; both live codes load together on a falling CLK edge that
+       finds OE low, and never while OE is high. RST_N is synchronised to
+       CLK by two flops. The datasheet gives the drift per degree and the
+       interval between requests.
+     - bench recalibration at slow and fast (rows recalibration_pullup,
+       recalibration_pulldown, recalibration_oe_high); ``make drift``
+       (``doc/drift.txt``); bench logic (requests during power-up, while OE
+       is high, back to back, reset mid-recalibration); planted fault
+       live_codes_oe_high
+   * - C2
+     - On an idle terminated bus PAD rests at 0.6 V, the receiver's trip
+       point. The receiver draws 50 uA at tt and 197 uA at ff, 1.32 V, 100 C,
+       with DOUT at 0.58 V.
+     - serious
+     - IE turns the receiver's input stage off (a series NMOS and a PMOS
+       that holds the stage's output high) and holds DOUT low. The leakage
+       bench parks PAD at VDD/2 with IE low inside the worst case of its row,
+       and then turns IE on.
+     - bench leakage at fast (``mid_ua``, ``rx_on_ua``, ``dout_off_v``);
+       planted fault rx_enable_left_out
+   * - C3
+     - The replica to driver ratio rests on the model's identity: the
+       replicas are single fingers in an undrawn cell.
+     - serious
+     - Open: escal_zq is to be drawn in the driver unit's geometry, and is
+       listed in ``signoff/pending`` until then.
+     - none yet
+   * - C4
+     - The model has no DOUT and its load is a set of parameters, so it
+       cannot sit on a bus, and its rows compare leg conductances fitted on
+       the same deck.
+     - minor
+     - The model gains IE, DOUT from the receiver's threshold fitted at each
+       corner, CAL_REQ through the same controller in ``model/escal_model.sv``,
+       and a load given by the bench as a Thevenin pair plus capacitance.
+       A row of our own compares its edges with the transistors' into 1 pF
+       open, a load that the fit never sees.
+     - bench model at every corner (row model_edges)
+   * - C5
+     - Our script for LU.b and the wide-metal spaces duplicated the
+       sign-off's DRC, which runs them from the kit deck, and the two
+       'tool:' rows claimed a fault that the sign-off does not have.
+     - minor
+     - The script, its tests and cases, its make target, its bench and rows
+       and both pending rows are removed. The README lists the rules that
+       the sign-off's DRC ran with their errors.
+     - ``signoff run signoff/escal_out.toml`` (drc, ``front.log`` and
+       ``back.log``)
+   * - C6
+     - The detector's time constant is about 1 us and only a 10 us supply
+       ramp was run. Each 1 % of VDD of VREF error moves the calibrated
+       pull-down by about 4 %, and neither is in the datasheet.
+     - minor
+     - The ramp bench also runs 3 us, 1 us and 100 ns ramps at fast, and
+       the datasheet gives their clamp current and the VREF accuracy that
+       the window allows.
+     - bench ramp at fast (``clamp_peak_3us_ma``, ``clamp_peak_1us_ma``,
+       ``clamp_peak_100ns_ma``); the VREF figure from the model's equation
+       with the calibrated codes of every corner

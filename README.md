@@ -101,8 +101,6 @@ the make targets named:
 | LVS | match | match | same |
 | smallest conductance step between adjacent codes (units) | at least 0.5 | 0.981 (slow), 0.988 (tt), 0.991 (fast) | same, bench `steps` |
 | rail resistance, primary diodes to rail pins (ohm) | at most 0.1 in the script, 0.2 to the clamp | 0.034 per rail | `make layout` |
-| farthest N+ outside a well from a substrate tie (LU.b, um) | at most 20 | 7.36 | `make layout-rules` |
-| spaces beside wide lines under the rule | 0 | 0 | `make layout-rules` |
 
 ![escal_out layout](doc/escal_out_layout.png)
 
@@ -112,9 +110,16 @@ and 16 units and the half unit are placed as mirror pairs about the centre of
 each row, with dummy units at both ends. The PAD bus runs between the rows
 to its pin at the right end, where the primary diodes sit, each in its guard
 ring; the VDD and VSS rails run along the outer edges.
-The last two rows are not rows of the sign-off, which does not accept a
-command bench that reads the GDS alone; `make test` runs `make layout-rules`,
-which fails above 20 um or above 0, and both rows stay in `signoff/pending`.
+The sign-off's DRC runs the kit's KLayout deck in two passes, the front end
+(50 rules) and the back end (542 rules), and the maximal deck. Among them are
+the rules that a drawn pad meets first, each with no error in the run above:
+
+| Rule | What it bounds | Pass | Errors |
+|---|---|---|---|
+| LU.b | distance of N+ outside a well from a substrate tie | front end | 0 |
+| M1.e, M1.f | Metal1 space beside a wide line | back end | 0 |
+| Mn.e, Mn.f | the same on Metal2 to Metal5 (M2.e to M5.f) | back end | 0 |
+| TM2.bR | TopMetal2 space, recommended | back end | 0 |
 
 ### Run times
 
@@ -149,7 +154,7 @@ needs OpenROAD, Yosys and the OpenROAD flow scripts under `FLOW_HOME`.
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists, the controller and the output stage's layout and extraction, then runs the calibration at the typical corner and prints the codes and impedances |
-| `make test` | runs the tcltest checks of the measurement scripts, `make layout-rules` and `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the tcltest checks of the measurement scripts and the model's fit, and `signoff run` on every configuration in `signoff/` |
 | `make flow` | runs the kit's stock OpenROAD flow (ORFS under `FLOW_HOME`) on the controller into `build/flow/` and prints its slack at the slow and fast corners, route violations and cell area (the bench `flow` of `signoff run`) |
 | `make model-codes` | runs the model bench at every corner, writes `model/codes.txt` (model codes against transistor codes) and the model's parameters `model/params/CORNER.txt`, outside CI |
 | `make model-loads` | compares the model's edges with the transistors' across loads at tt, slow and fast and writes `model/loads.txt`, outside CI |
@@ -170,7 +175,7 @@ in `signoff/pending`, which CI prints.
 | `flow/` | the controller's ORFS configuration, its SDC, the flow's hooks and `run.sh` |
 | `benches/` | ngspice decks, the d_cosim wrapper subcircuit, the controller's reset test and its self-checking bench around the model |
 | `layout/` | the Magic script that draws escal_out, our extraction, and the KLayout scripts for the EXTBlock layer and the picture |
-| `tools/` | measurement scripts (impedance, eye, PRBS7, layout rules) and the scripts that type out regular circuits |
+| `tools/` | measurement scripts (impedance, eye, PRBS7) and the scripts that type out regular circuits |
 | `tests/` | tcltest checks of the measurement scripts and the model's fit, their cases, and the planted faults |
 | `signoff/` | the locked limits, the project's configurations and the list of open items |
 | `corners/` | the crossings of the specification's ranges (`make crossings`), the plot benches (`make plots`) and the model's load comparison (`make model-loads`) |
