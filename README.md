@@ -14,7 +14,7 @@ drawn at transistor level from sg13_lv MOS, rppd and cap_cmim.
   PU[4:0] -->+--+-- escal_predrv --PUG[5:0]--> escal_out ---+-- PAD
   PD[4:0] -->                    --PDG[5:0]-->  31.5 PU + 31.5 PD units, each with
                                                 its rppd ballast; primary diodes
-                    DOUT <-- escal_rx <-- 500 ohm <---------+
+           IE ---> DOUT <-- escal_rx <-- 500 ohm <---------+
   escal_clamp: RC detector, inverters, wide NMOS from VDD to VSS
 
   ZQ --+-- escal_zq_esd -- escal_zq: PD replica at ZQ (trial code)    240 ohm ZQ to VDD
@@ -22,7 +22,25 @@ drawn at transistor level from sg13_lv MOS, rppd and cap_cmim.
        +--- mux (SEL_PU) ---> escal_cmp (StrongARM, SR latch) <--- VREF (VDD/2)
                                    | CMP_HI       ^ CLK 100 MHz, gated by CAL_EN
   escal_ctrl: power-up, SAR on PD, then SAR on PU -> PU[4:0], PD[4:0], DONE
+             CAL_REQ: both searches again into shadow codes, loaded while OE is low
 ```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| PAD | inout | pad, driven while OE is high |
+| ZQ | inout | 240 ohm 1 % to VDD on the board |
+| DIN | in | data to drive |
+| OE | in | output enable, changed on rising CLK edges |
+| IE | in | receiver enable; low turns the input stage off and holds DOUT low |
+| DOUT | out | received data |
+| VREF | in | VDD/2 from the board, at most 500 ohm source |
+| CLK | in | calibration clock, 100 MHz |
+| RST_N | in | active-low reset, synchronised release; starts the power-up calibration |
+| CAL_REQ | in | rising edge requests a recalibration, while the bus is idle |
+| DONE | out | high once the power-up codes are loaded, and through every recalibration |
+| VDD, VSS | supply | 1.2 V and ground |
 
 ## Results
 
