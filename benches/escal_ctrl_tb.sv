@@ -10,6 +10,7 @@ module escal_ctrl_tb;
   localparam int REQUEST_CYCLES = 3;
   localparam int QUIET_CYCLES = 8;
   localparam int OE_WAIT_CYCLES = 20;
+  localparam int SWEEP_CYCLES = 16;
   localparam real WINDOW_LOW = 36.0;
   localparam real WINDOW_HIGH = 44.0;
   localparam real LOAD_S = 1.0 / 50.0;
@@ -94,6 +95,30 @@ module escal_ctrl_tb;
 
   always @(posedge cal_en)
     searches++;
+
+  // Requests served
+  // A search that starts within three rising edges of cal_req was started
+  // before the synchroniser passed the request on, so only a later one counts.
+  // rst_n drops a request that is still waiting.
+  localparam int SERVE_EDGES = 4;
+  int  request_age = -1;
+  time request_rise = 0;
+
+  always @(posedge cal_req) begin
+    request_age = 0;
+    request_rise = $time;
+  end
+
+  always @(posedge clk)
+    if (request_age >= 0)
+      request_age++;
+
+  always @(posedge cal_en)
+    if (request_age >= SERVE_EDGES)
+      request_age = -1;
+
+  always @(negedge rst_n)
+    request_age = -1;
 
   // Done falls only with rst_n
   always @(negedge done)
@@ -207,7 +232,7 @@ module escal_ctrl_tb;
   task automatic check_reset_values(input string where);
     if (cal_en !== 1'b0 || sel_pu !== 1'b0 || done !== 1'b0 || pd_try !== 5'd0 || pu_try !== 5'd0
         || pd_copy !== 5'd0 || pd_code !== 5'd0 || pu_code !== 5'd0)
-      fail($sformatf("%s: outputs not at reset values while rst_n is low at %0t", where, $time));
+      fail($sformatf("%s: outputs not at reset values at %0t", where, $time));
   endtask
 
   task automatic hold_reset(input string where);
@@ -409,6 +434,26 @@ module escal_ctrl_tb;
       fail($sformatf("%s: no search started within %0d cycles", where, WAIT_LIMIT));
   endtask
 
+  task automatic wait_search_end(input string where);
+    int cycles = 0;
+    while (cal_en !== 1'b0 && cycles < WAIT_LIMIT) begin
+      @(posedge clk) #1;
+      cycles++;
+    end
+    if (cal_en !== 1'b0)
+      fail($sformatf("%s: search still running after %0d cycles", where, WAIT_LIMIT));
+  endtask
+
+  task automatic wait_pu_search(input string where);
+    int cycles = 0;
+    while (sel_pu !== 1'b1 && cycles < WAIT_LIMIT) begin
+      @(posedge clk) #1;
+      cycles++;
+    end
+    if (sel_pu !== 1'b1)
+      fail($sformatf("%s: no PU search within %0d cycles", where, WAIT_LIMIT));
+  endtask
+
   // Until cal_en has stayed low for QUIET_CYCLES rising edges
   task automatic wait_quiet(input string where);
     int cycles = 0;
@@ -420,6 +465,8 @@ module escal_ctrl_tb;
     end
     if (low < QUIET_CYCLES)
       fail($sformatf("%s: searches still running after %0d cycles", where, cycles));
+    if (request_age >= 0)
+      fail($sformatf("%s: request at %0t never served", where, request_rise));
   endtask
 
   task automatic check_searches(input string where, input int first, input int expected);
@@ -472,6 +519,8 @@ module escal_ctrl_tb;
       load_corner("slow_hot", ok);
       request();
       run_to_done(where, cycles, REQUEST_CYCLES + 11);
+      if (cycles != base_cycles)
+        fail($sformatf("%s: done in %0d cycles, undisturbed %0d", where, cycles, base_cycles));
       if (searches - first != 1 || cal_en !== 1'b0)
         fail($sformatf("%s: a second search started before the power-up codes loaded", where));
       wait_search_start(where);
@@ -512,8 +561,7 @@ module escal_ctrl_tb;
       drive_oe(1'b1);
       request();
       wait_search_start(where);
-      while (cal_en === 1'b1)
-        @(posedge clk) #1;
+      wait_search_end(where);
       request();
       repeat (OE_WAIT_CYCLES) begin
         @(posedge clk) #1;
@@ -557,8 +605,7 @@ module escal_ctrl_tb;
       first = searches;
       request();
       wait_search_start(where);
-      while (sel_pu !== 1'b1)
-        @(posedge clk) #1;
+      wait_pu_search(where);
       repeat (4) @(posedge clk);
       request();
       wait_quiet(where);
@@ -573,6 +620,35 @@ module escal_ctrl_tb;
       wait_quiet(where);
       check_searches({where, ", two cycles apart"}, first, 2);
       check_power_up_codes({where, ", two cycles apart"}, "fast_cold");
+    end
+  endtask
+
+  // Third request swept across the end of the second's wait
+  // The second request waits behind the first search, and the third rises
+  // one cycle later on each pass, so one pass lands on the edge that serves
+  // the second.
+  task automatic request_sweep();
+    bit    ok;
+    int    cycles;
+    string where;
+    load_corner("tt", ok);
+    if (ok) begin
+      calibrate("request sweep", cycles);
+      load_corner("fast", ok);
+    end
+    if (ok) begin
+      for (int gap = 1; gap <= SWEEP_CYCLES; gap++) begin
+        where = $sformatf("request sweep, third request %0d cycles after the second", gap);
+        request();
+        wait_search_start(where);
+        wait_pu_search(where);
+        repeat (4) @(posedge clk);
+        request();
+        repeat (gap - 1) @(posedge clk);
+        request();
+        wait_quiet(where);
+        check_power_up_codes(where, "fast");
+      end
     end
   endtask
 
@@ -630,6 +706,12 @@ module escal_ctrl_tb;
     end
   endtask
 
+  // Run limit, about three times the whole sequence
+  initial begin
+    #100000;
+    $fatal(1, "escal_ctrl_tb: sequence not finished at %0t", $time);
+  end
+
   initial begin
     $timeformat(-9, 0, " ns", 0);
 
@@ -667,6 +749,7 @@ module escal_ctrl_tb;
     request_during_power_up();
     request_with_oe_high();
     back_to_back();
+    request_sweep();
     reset_during_recalibration();
 
     $display("oe_high_changes = %0d", oe_high_changes);

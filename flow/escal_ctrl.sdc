@@ -26,8 +26,16 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 3.0 [get_ports cmp_hi]
 set_input_delay {*}$outside -min 0.1 [get_ports cmp_hi]
 
-set_input_delay {*}$outside -max 2.0 [get_ports rst_n]
-set_input_delay {*}$outside -min 0.1 [get_ports rst_n]
+# rst_n and cal_req pass two-flop synchronisers, yet keep the budget of a
+# clocked input.
+set synchronised [get_ports {rst_n cal_req}]
+set_input_delay {*}$outside -max 2.0 $synchronised
+set_input_delay {*}$outside -min 0.1 $synchronised
+
+# oe comes from the user's rising edge and the live codes sample it on the
+# falling edge, so this path has half a period less the budget.
+set_input_delay {*}$outside -max 2.0 [get_ports oe]
+set_input_delay {*}$outside -min 0.1 [get_ports oe]
 
 set outputs [all_outputs]
 set_output_delay {*}$outside -max 2.0 $outputs

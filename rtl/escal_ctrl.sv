@@ -71,9 +71,10 @@ module escal_ctrl (
   logic [2:0] request_sync;
   logic       request_edge;
 
+  // Cleared to ones, so that CAL_REQ held high through a reset is no request
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n)
-      request_sync <= 3'b000;
+      request_sync <= 3'b111;
     else
       request_sync <= {request_sync[1:0], cal_req};
   end
