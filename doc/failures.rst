@@ -144,3 +144,29 @@ over a knee voltage that the fit takes from the current at full swing, and
 the old driver turns off along the same ramp, ending one lag after the new
 driver starts, with the lag read from the legs' gates. All 60 figures then
 lay within 8 % (``make model-loads``).
+
+Live codes loaded on the edge that launches OE
+----------------------------------------------
+
+The first recalibration loaded both live codes on a rising CLK edge that
+sampled OE low. The user's logic launches OE on the same rising edge, so a
+driver could turn on while its code was still changing. The live codes now
+load on the falling edge that finds OE low, half a cycle before OE can next
+change (controller bench, case of a request while OE is high).
+
+Request held through a reset
+----------------------------
+
+The request synchroniser was cleared to zeros, so CAL_REQ held high through
+RST_N looked like a rising edge on release and ran one recalibration after
+the power-up search. It did no harm to the codes but was not asked for. The
+synchroniser is now cleared to ones, and only an edge after release counts
+(controller bench, reset bench).
+
+Ramp figures lost between analyses
+----------------------------------
+
+The ramp bench's loop over four ramp times first created the 1 us and
+100 ns figures inside each transient's plot, and ngspice drops such vectors
+when the next analysis makes a new plot. The figures are now created before
+the first analysis, so the last print finds them (bench ramp at fast).
