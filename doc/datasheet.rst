@@ -352,6 +352,75 @@ Calibrated codes and impedances at each corner:
      - 40.16
      - 39.54
 
+Supply ramp
+-----------
+
+The clamp's RC detector has a time constant of about 1 us, so a supply that
+rises faster than a few microseconds looks like an ESD event and turns the
+clamp on until the detector recovers. The ramp bench (at fast, in CI) runs
+four ramps from 0 to 1.32 V through about 1.5 ohm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp time
+     - Clamp current peak
+     - Time above 1 mA
+   * - 10 us
+     - 0.0057 mA
+     - never
+   * - 3 us
+     - 34.1 mA
+     - 0.71 us
+   * - 1 us
+     - 270 mA
+     - 1.11 us
+   * - 100 ns
+     - 270 mA
+     - 0.96 us
+
+At 1 us and faster the clamp is fully on and the 1.5 ohm source alone sets the
+current. The supply must therefore rise in 10 us or more, or come from a
+regulator that tolerates about 0.3 A for a microsecond at power-up.
+
+VREF accuracy
+-------------
+
+The pull-down search stops where ZQ equals VREF. With VREF at VDD/2 plus a
+fraction e of VDD, the calibrated pull-down becomes
+RZQ (1/2 + e) / (1/2 - e), about 4 % per 1 % of VDD. The pull-up is searched
+against the copy of that pull-down at the same VREF, so the error cancels in
+it to first order. The calibrated pull-downs of the five corners (bench
+calibration, extracted stage) lie between 39.54 ohm (fast_cold) and
+41.44 ohm (slow). VREF may therefore be at most 1.5 % of VDD high (41.44 ohm
+reaches 44 ohm) and 2.3 % of VDD low (39.54 ohm reaches 36 ohm). At 1.2 V that
+is +18 mV and -28 mV, and we recommend a divider of 1 % resistors or better,
+which keeps VREF within 0.5 % of VDD and leaves the rest of the window to
+mismatch.
+
+Receiver enable
+---------------
+
+A terminated bus that nobody drives rests at VDD/2, where the receiver's
+input stage would conduct from VDD to VSS. With IE low the stage's series
+NMOS is off and a small PMOS holds its output high, so DOUT is low and the
+stage draws no current at any PAD level. The leakage bench (fast, 1.32 V,
+100 C) parks PAD at VDD/2 with IE low and then raises IE:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition at PAD = VDD/2
+     - Figure
+   * - IE low, pad and clamp (uA)
+     - 8.28
+   * - IE low, DOUT (V)
+     - 0.000006
+   * - IE high, receiver's own current (uA)
+     - 74.6
+
+The worst of PAD at VSS, VDD and VDD/2 with IE low is the leakage row.
+
 Area
 ----
 
