@@ -163,3 +163,22 @@ model-loads: build
 	status=0; $(LOADS_COMMAND) || status=$$?; \
 	tclsh model/record_loads.tcl build/model_loads/spec/model_loads model/loads.txt "$(LOADS_COMMAND)" || status=1; \
 	exit $$status
+
+# Impedance drift with temperature at the codes that each corner calibrated
+# (model/codes.txt), by hand outside CI like the crossings
+.PHONY: drift
+
+drift: build
+	rm -rf build/drift
+	for corner in slow slow_hot fast fast_cold; do \
+	    set -- $$(awk -v corner=$$corner '$$1 == corner {print $$4, $$5}' model/codes.txt); \
+	    test -n "$$2" || { echo "make drift: no codes for $$corner in model/codes.txt" >&2; exit 1; }; \
+	    signoff sim corners/escal_drift.toml zdrift --corner $$corner --samples 0 \
+	        --at pu_code=$$1 --at pd_code=$$2 --out build/drift/$$corner || exit 1; \
+	done
+	tclsh tools/drift.tcl -window 36 44 -slope 1 \
+	    -command "make drift (signoff sim corners/escal_drift.toml zdrift at each corner's codes of model/codes.txt)" \
+	    slow build/drift/slow/spec/zdrift/*/run.log slow_hot build/drift/slow_hot/spec/zdrift/*/run.log \
+	    fast build/drift/fast/spec/zdrift/*/run.log fast_cold build/drift/fast_cold/spec/zdrift/*/run.log \
+	    > doc/drift.txt.new
+	mv doc/drift.txt.new doc/drift.txt

@@ -82,7 +82,7 @@ cpad pad vss 0.2p
 
 xdut pad zq din oe ie dout vref clk rst_n cal_req done vdd vss escal
 
-.save v(pad) v(vdd) v(vss) i(vpad) v(rst_n) v(done) v(oe) v(cal_req)
+.save v(pad) v(vdd) v(vss) i(vpad) v(rst_n) v(done) v(oe)
 + v(xdut.pu0) v(xdut.pu1) v(xdut.pu2) v(xdut.pu3) v(xdut.pu4)
 + v(xdut.pd0) v(xdut.pd1) v(xdut.pd2) v(xdut.pd3) v(xdut.pd4)
 

@@ -3,7 +3,7 @@
 
 set codeColumns {v(xdut.pu0) v(xdut.pu1) v(xdut.pu2) v(xdut.pu3) v(xdut.pu4)
                  v(xdut.pd0) v(xdut.pd1) v(xdut.pd2) v(xdut.pd3) v(xdut.pd4)}
-set usage "usage: tclsh tools/live_changes.tcl FILE -from T \[-oe v(oe)\] \[-vdd v(vdd)\] \[-codes {COLUMN ...}\]"
+set usage "usage: tclsh tools/live_changes.tcl FILE -from T \[-oe v(oe)\] \[-vdd v(vdd)\] \[-codes {COLUMN ...}\] \[-merge 1e-9\]"
 
 source [file join [file dirname [info script]] wrdata.tcl]
 
@@ -26,8 +26,10 @@ proc levels {data row columns supply} {
     return $word
 }
 
-# A change between two rows counts against OE when either row has OE high
-proc count_changes {data oe supply codes from} {
+# Bit changes closer together than the merge time are one change of the
+# code, because the bits of one load leave their buffers a few ps apart. A
+# change counts against OE when OE is high on either side of any of its steps.
+proc count_changes {data oe supply codes from merge} {
     set times [dict get $data time]
     set first [lsearch -sorted -real -bisect $times $from]
     if {$first < 0 || [lindex $times $first] < $from} {
@@ -39,16 +41,24 @@ proc count_changes {data oe supply codes from} {
 
     set changes 0
     set enabled 0
+    set last -Inf
+    set counted 0
     set previousWord [levels $data $first $codes $supply]
     set previousOe [levels $data $first [list $oe] $supply]
     for {set row [expr {$first + 1}]} {$row < [llength $times]} {incr row} {
+        set time [lindex $times $row]
         set word [levels $data $row $codes $supply]
         set enable [levels $data $row [list $oe] $supply]
         if {$word ne $previousWord} {
-            incr changes
-            if {$enable || $previousOe} {
-                incr enabled
+            if {$time - $last > $merge} {
+                incr changes
+                set counted 0
             }
+            if {($enable || $previousOe) && !$counted} {
+                incr enabled
+                set counted 1
+            }
+            set last $time
         }
         set previousWord $word
         set previousOe $enable
@@ -61,13 +71,13 @@ if {[llength $argv] == 0 || [string match -* [lindex $argv 0]]} {
     fail "missing FILE\n$usage"
 }
 set arguments [lassign $argv path]
-array set option [list -oe v(oe) -vdd v(vdd) -codes $codeColumns]
+array set option [list -oe v(oe) -vdd v(vdd) -codes $codeColumns -merge 1e-9]
 while {[llength $arguments] > 0} {
     set arguments [lassign $arguments key]
     switch -- $key {
-        -from {
+        -from - -merge {
             if {[llength $arguments] == 0 || ![is_number [lindex $arguments 0]]} {
-                fail "-from needs a time in seconds\n$usage"
+                fail "$key needs a time in seconds\n$usage"
             }
             set arguments [lassign $arguments option($key)]
         }
@@ -91,13 +101,16 @@ while {[llength $arguments] > 0} {
 if {![info exists option(-from)]} {
     fail "missing -from\n$usage"
 }
+if {$option(-merge) < 0} {
+    fail "-merge $option(-merge) is negative"
+}
 
 set oe [string tolower $option(-oe)]
 set supply [string tolower $option(-vdd)]
 set codes [string tolower $option(-codes)]
 if {[catch {
     set data [read_wrdata $path [concat $oe $supply $codes]]
-    lassign [count_changes $data $oe $supply $codes $option(-from)] changes enabled
+    lassign [count_changes $data $oe $supply $codes $option(-from) $option(-merge)] changes enabled
 } message]} {
     fail $message
 }
