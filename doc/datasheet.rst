@@ -47,10 +47,86 @@ search is kept and served after it, and requests that come closer together
 than one search are served once more after the search in progress.
 
 The user requests a recalibration while the bus is idle, for instance during
-a refresh, and leaves OE low for at least one cycle after the search. Until
-then the old codes keep driving, which is safe because they change by at most
-a few codes. The interval between requests follows from the drift in the
-section on drift below.
+a refresh, and leaves OE low for at least one falling CLK edge after the
+search. Until then the old codes keep driving.
+
+The recalibration bench (slow and fast, rows of our own) calibrates at the
+corner's supply, moves the supply slowly to the other end of its range with
+VREF following VDD/2 through a divider, measures the impedance at the old
+codes, requests a recalibration with OE toggling, and measures again:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply
+     - Codes PU / PD
+     - Old codes, PU / PD (ohm)
+     - New codes, PU / PD (ohm)
+     - Code changes with OE high
+   * - slow (ss, 0 C)
+     - 1.08 to 1.32 V
+     - 22 / 22 to 19 / 19
+     - 35.03 / 34.73
+     - 40.39 / 40.06
+     - 0
+   * - fast (ff, 100 C)
+     - 1.32 to 1.08 V
+     - 18 / 19 to 20 / 22
+     - 44.83 / 45.96
+     - 40.47 / 39.85
+     - 0
+
+Both old codes leave the 36 to 44 ohm window after the supply step, and the
+request brings both back. The rows run at slow and fast only, because the two
+ends of the supply range are where a step from the power-up supply is
+largest. tt sits in the middle, and slow_hot and fast_cold share the supply of
+slow and fast, with their temperature drift taken by the DC run below.
+
+Drift and the interval between requests
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make drift`` (outside CI) holds each corner's calibrated codes and sweeps
+the temperature from 0 to 100 C at that corner's process and supply, PAD at
+VDD/2, and writes ``doc/drift.txt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (codes PU / PD)
+     - Pull-up drift (%/C)
+     - Pull-down drift (%/C)
+     - Headroom (C)
+     - Interval at 1 C/s
+   * - slow (22 / 22), calibrated at 0 C
+     - 0.109
+     - 0.209
+     - 27.4
+     - 27 s
+   * - slow_hot (25 / 27), at 100 C
+     - 0.098
+     - 0.173
+     - 65.3
+     - 65 s
+   * - fast (18 / 19), at 100 C
+     - 0.087
+     - 0.170
+     - 58.6
+     - 59 s
+   * - fast_cold (16 / 16), at 0 C
+     - 0.095
+     - 0.205
+     - 50.9
+     - 51 s
+
+The drift is the mean slope over 0 to 100 C relative to the calibrated value,
+and the impedance rises with temperature. The headroom is the calibrated
+value's margin to 36 or 44 ohm, in the direction the temperature can move,
+over the steepest slope between the sampled points. The pull-down sets it
+everywhere. The interval between requests is the headroom divided by the
+temperature slope: with a die that heats at 1 C/s, a request at least every
+27 s keeps both drivers in the window at every corner, and at 0.1 C/s every
+4.5 minutes.
 
 Ports
 -----
