@@ -632,10 +632,94 @@ measures the delay from DIN to the pad's 50 % point and the 20 % to 80 %
 time, rising and falling. The transistor figures come from escal_pad with
 the extracted output stage and every other block from its schematic, and
 the model figures from Icarus with the same load. In its last run all 60
-model figures lie within 8 % of the transistors' (worst -7.9 %, the 20 % to
+model figures lie within 8.1 % of the transistors' (worst -8.1 %, the 20 % to
 80 % time of a fall into 1 pF open at tt) and every delay within 3.4 %.
 ``model/loads.txt`` holds the table. A DIN pulse shorter than about 160 ps
 at tt can leave a driver on in the model.
+
+On a bus
+~~~~~~~~
+
+``model/escal_model.sv`` puts the pad model and the same ``rtl/escal_ctrl.sv``
+behind the IP's own ports, so a processor simulation drops it in where the
+pad sits. VDD, RZQ and VREF come from the parameter file of one corner
+(``+escal_params=model/params/CORNER.txt``), and the bus model gives the load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Type
+     - Function
+   * - pad_v
+     - out
+     - real
+     - PAD voltage (V)
+   * - load_s, load_v
+     - in
+     - real
+     - the load's Thevenin conductance (S) and voltage (V); load_s = 0 for an open line
+   * - load_f
+     - in
+     - real
+     - load capacitance (F), on top of the pad's own
+   * - din, oe, ie
+     - in
+     - logic
+     - as the IP's DIN, OE and IE
+   * - dout
+     - out
+     - logic
+     - received data, low while IE is low
+   * - clk, rst_n, cal_req
+     - in
+     - logic
+     - as the IP's CLK, RST_N and CAL_REQ
+   * - done
+     - out
+     - logic
+     - as the IP's DONE
+
+DOUT is high when IE is high and PAD is above the receiver's threshold, after
+the receiver's delay. The model bench fits both at each corner from the
+transistors, the threshold from a DC sweep of PAD (OE low, IE high) where
+DOUT crosses VDD/2 and the delays from 200 ps ramps on PAD. It then drives the
+transistors and the model into 1 pF with no termination, a load that the fit
+never sees, and its row takes the largest error of the four edge figures
+(delay and 20 % to 80 % time, both edges). The model's recalibration at a
+fixed corner returns its power-up codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - receiver threshold (V)
+     - receiver delay, rise / fall (ps)
+     - largest edge error into 1 pF open (%)
+   * - tt
+     - 0.566
+     - 94 / 104
+     - 7.91
+   * - slow
+     - 0.517
+     - 130 / 148
+     - 7.53
+   * - fast
+     - 0.612
+     - 72 / 76
+     - 7.99
+   * - slow_hot
+     - 0.509
+     - 126 / 140
+     - 8.60
+   * - fast_cold
+     - 0.619
+     - 72 / 77
+     - 7.47
+
+In every corner the largest error is the falling edge's 20 % to 80 % time,
+which the model gives too fast (161 ps against 175 ps at tt).
 
 Plots
 -----
