@@ -176,6 +176,7 @@ needs OpenROAD, Yosys and the OpenROAD flow scripts under `FLOW_HOME`.
 | `make flow` | runs the kit's stock OpenROAD flow (ORFS under `FLOW_HOME`) on the controller into `build/flow/` and prints its slack at the slow and fast corners, route violations and cell area (the bench `flow` of `signoff run`) |
 | `make model-codes` | runs the model bench at every corner, writes `model/codes.txt` (model codes against transistor codes) and the model's parameters `model/params/CORNER.txt`, outside CI |
 | `make model-loads` | compares the model's edges with the transistors' across loads at tt, slow and fast and writes `model/loads.txt`, outside CI |
+| `make drift` | holds each corner's calibrated codes and sweeps temperature from 0 to 100 C, writing `doc/drift.txt`, outside CI |
 | `make plots` | makes the datasheet's plots in `doc/plots/` from fresh runs (needs matplotlib), outside CI |
 | `make crossings`, `make ratio`, `make noise` | the corner studies of `doc/corners.rst`, outside CI |
 
@@ -189,11 +190,11 @@ in `signoff/pending`, which CI prints.
 |---|---|
 | `circuits/` | one block a file: xschem leaf cells (`.sch`) and the SPICE levels above (`.spice`) |
 | `rtl/` | the calibration controller and its co-simulation wrapper |
-| `model/` | the real-number model of the pad, its parameter fit, the record of its codes, its parameters at each corner and its edges across loads |
+| `model/` | the real-number model of the pad and its wrapper with the controller behind the IP's ports, its parameter fit, the record of its codes, its parameters at each corner and its edges across loads |
 | `flow/` | the controller's ORFS configuration, its SDC, the flow's hooks and `run.sh` |
 | `benches/` | ngspice decks, the d_cosim wrapper subcircuit, the controller's reset test and its self-checking bench around the model |
 | `layout/` | the Magic script that draws escal_out, our extraction, and the KLayout scripts for the EXTBlock layer and the picture |
-| `tools/` | measurement scripts (impedance, eye, PRBS7) and the scripts that type out regular circuits |
+| `tools/` | measurement scripts (impedance, eye, PRBS7, live-code changes, drift) and the scripts that type out regular circuits |
 | `tests/` | tcltest checks of the measurement scripts and the model's fit, their cases, and the planted faults |
 | `signoff/` | the locked limits, the project's configurations and the list of open items |
 | `corners/` | the crossings of the specification's ranges (`make crossings`), the plot benches (`make plots`) and the model's load comparison (`make model-loads`) |
@@ -209,5 +210,6 @@ The layout picture `doc/escal_out_layout.png` is made from the built GDS by
 `make layout-picture` (`layout/picture.py`). `model/codes.txt` and
 `model/params/*.txt` are written by `make model-codes` (`model/record.tcl`
 from the model bench's runs), `model/loads.txt` by `make model-loads`
-(`model/record_loads.tcl`), and the PNGs in `doc/plots/` by `make plots`
+(`model/record_loads.tcl`), `doc/drift.txt` by `make drift`
+(`tools/drift.tcl`), and the PNGs in `doc/plots/` by `make plots`
 (`doc/plots.py`).
