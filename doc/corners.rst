@@ -15,7 +15,10 @@ of the output stage, and repeated once the stage was drawn. The results table
 holds the second run, with escal_out extracted from its layout and every other
 block from its schematic. The sections after it (the calibration at ss, 1.32 V
 and 0 C, the ratio, the noise and the HBM series resistance) come from the
-schematic run, and say so. Runs are named by their command. A ``signoff sim``
+schematic run, and say so. Runs are named by their command. Both runs
+came before the reset synchroniser, which adds two cycles to every count of
+cycles to done, and before the receiver enable, and neither has been
+repeated since. A ``signoff sim``
 run at a crossing uses ``corners/escal_crossings.toml`` with ``--samples 0``.
 
 Crossings
