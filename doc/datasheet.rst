@@ -38,8 +38,8 @@ The impedance at a fixed code drifts with temperature and supply, so the pad
 can be calibrated again without a reset, as a DDR memory does with its short
 calibration. A rising edge on CAL_REQ runs both searches again into shadow
 codes while the live codes keep driving the pad, and DONE stays high. The
-search takes 30 cycles from the request (three of them in the request's
-synchroniser). The two live codes then take the new values together on the
+shadow codes are ready 30 cycles after the first rising CLK edge that sees
+the request (in the recalibration bench, from 545 ns to about 845 ns). The two live codes then take the new values together on the
 first falling CLK edge that finds OE low. OE is expected to change on rising
 CLK edges, so the new codes have half a cycle to settle before the drivers
 can turn on, and they never change while OE is high. A request made during a
@@ -207,7 +207,7 @@ Results
 
 Every figure below comes from the whole ``make test`` of one CI run on a
 fresh clone of the current tree (``signoff run signoff/escal.toml`` and
-``signoff run signoff/escal_out.toml``, 29.0 minutes with the build on
+``signoff run signoff/escal_out.toml``, 24.9 minutes with the build on
 8 cores), except where the run column names another command. The source says what was simulated: "extracted
 stage" means escal_out extracted from its drawn layout (devices and
 capacitances) with every other block from its schematic, "model" means the
@@ -251,8 +251,8 @@ distance from the worst value to the nearest limit.
      - bench calibration
    * - cycles from reset release to DONE
      - at most 40
-     - 28 (every corner)
-     - 12 cycles
+     - 30 (every corner)
+     - 10 cycles
      - extracted stage
      - bench calibration
    * - mismatch samples in window, 20 fixed seeds
@@ -269,7 +269,7 @@ distance from the worst value to the nearest limit.
      - bench eye
    * - eye height at 1.2 Gb/s (% of swing)
      - stretch, at least 50
-     - 98.68 (slow)
+     - 98.67 (slow)
      - 48.7 points
      - extracted stage
      - bench eye
@@ -315,16 +315,16 @@ distance from the worst value to the nearest limit.
      - 0.994 mA
      - extracted stage
      - bench ramp
-   * - leakage, tri-stated (uA)
+   * - leakage, tri-stated, PAD at VSS, VDD and VDD/2 with IE low (uA)
      - at most 50
-     - 9.15 (fast)
-     - 40.9 uA
+     - 9.16 (fast)
+     - 40.8 uA
      - extracted stage
      - bench leakage
    * - leakage, stretch (uA)
      - stretch, at most 5
-     - 9.15 (fast)
-     - missed by 4.15 uA
+     - 9.16 (fast)
+     - missed by 4.16 uA
      - extracted stage
      - bench leakage
    * - model against transistors at the model's codes (%)
@@ -339,6 +339,36 @@ distance from the worst value to the nearest limit.
      - 4.87 points
      - model and extracted stage
      - bench model
+   * - model edges into 1 pF open, largest error (%), our own
+     - at most 10
+     - 8.60 (slow_hot)
+     - 1.40 points
+     - model and extracted stage
+     - bench model
+   * - model's codes after a recalibration equal its power-up codes, our own
+     - yes
+     - yes (every corner)
+     - none
+     - model
+     - bench model
+   * - recalibrated pull-up after the supply step (ohm), our own
+     - 36 to 44
+     - 40.47 (fast)
+     - 3.53 ohm
+     - extracted stage
+     - bench recalibration
+   * - recalibrated pull-down after the supply step (ohm), our own
+     - 36 to 44
+     - 39.85 (fast)
+     - 3.85 ohm
+     - extracted stage
+     - bench recalibration
+   * - live-code changes while OE is high, our own
+     - 0
+     - 0 (slow and fast)
+     - none
+     - extracted stage
+     - bench recalibration
    * - controller bench failures
      - 0
      - 0
@@ -353,14 +383,14 @@ distance from the worst value to the nearest limit.
      - bench reset
    * - controller slack at the slow corner, 5 % derate (ns)
      - at least 0
-     - 0.344 (hold)
-     - 0.344 ns
+     - 0.165 (hold)
+     - 0.165 ns
      - routed
      - bench flow
    * - controller slack at the fast corner, 5 % derate (ns)
      - at least 0
-     - 0.112 (hold)
-     - 0.112 ns
+     - 0.102 (hold)
+     - 0.102 ns
      - routed
      - bench flow
    * - controller route violations
@@ -390,7 +420,7 @@ distance from the worst value to the nearest limit.
 
 The DRC row runs the kit deck's whole rule set, latch-up (LU.b) and the
 wide-metal spaces (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) among them, and the
-README lists the count of each. The leakage stretch goal is not met. Of the 9.15 uA at fast the clamp
+README lists the count of each. The leakage stretch goal is not met. Of the 9.16 uA at fast the clamp
 carries 5.65 uA (bench leakage), and in this kit a longer channel leaks more
 per micron, not less: an sg13_lv NMOS at ff, 100 C and 1.32 V leaks
 6.1 nA/um at 0.13 um and 41 nA/um at 0.5 um (an operating point of one
@@ -510,10 +540,10 @@ Area
      - 265 x 50.7 um, 13436 um2
      - ``escal_out.area_um2`` of ``signoff run signoff/escal_out.toml``
    * - escal_ctrl, standard cells
-     - 3573 um2 (228 cells, 36 flip-flops)
+     - 5238 um2 (319 cells, 55 flip-flops)
      - bench flow (``bash flow/run.sh``)
    * - escal_ctrl, core of the flow's floorplan
-     - 95.0 x 90.7 um, 8622 um2
+     - 115.2 x 113.4 um, 13064 um2
      - same
 
 The other blocks are not drawn yet.
@@ -600,9 +630,9 @@ edge parameters are:
      - ramp, rise / fall (ps)
      - pull-up lag on a fall (ps)
    * - tt
-     - 1.55
+     - 1.54
      - 0.94 / 0.86
-     - 103 / 211
+     - 104 / 212
      - 125
    * - slow
      - 1.68
@@ -610,9 +640,9 @@ edge parameters are:
      - 183 / 302
      - 196
    * - fast
-     - 1.52
+     - 1.50
      - 1.23 / 1.14
-     - 88 / 173
+     - 89 / 174
      - 88
    * - slow_hot
      - 1.73
@@ -620,10 +650,10 @@ edge parameters are:
      - 159 / 308
      - 197
    * - fast_cold
-     - 1.48
+     - 1.47
      - 1.34 / 1.26
-     - 75 / 152
-     - 83
+     - 76 / 153
+     - 84
 
 ``make model-loads`` compares the model's edges with the transistors' at tt,
 slow and fast, at each corner's calibrated codes, into 1, 3 and 6 pF with

@@ -201,8 +201,11 @@ is, what was changed, and the run that covers it. Runs are named by their bench
      - CAL_REQ runs both searches again into shadow codes while the live
        codes drive; both live codes load together on a falling CLK edge that
        finds OE low, and never while OE is high. RST_N is synchronised to
-       CLK by two flops. The datasheet gives the drift per degree and the
-       interval between requests.
+       CLK by two flops. After a supply step across the range the
+       recalibration gives 40.39/40.06 ohm (slow) and 40.47/39.85 ohm (fast)
+       with no code change while OE is high. The pull-down drifts 0.17 to
+       0.21 %/C, and at 1 C/s a request every 27 s keeps both drivers in the
+       window (datasheet).
      - bench recalibration at slow and fast (rows recalibration_pullup,
        recalibration_pulldown, recalibration_oe_high); ``make drift``
        (``doc/drift.txt``); bench logic (requests during power-up, while OE
@@ -216,7 +219,8 @@ is, what was changed, and the run that covers it. Runs are named by their bench
      - IE turns the receiver's input stage off (a series NMOS and a PMOS
        that holds the stage's output high) and holds DOUT low. The leakage
        bench parks PAD at VDD/2 with IE low inside the worst case of its row,
-       and then turns IE on.
+       and then turns IE on. At fast the pad then draws 8.28 uA at VDD/2
+       with IE low and DOUT at 6 uV, and the receiver 74.6 uA with IE high.
      - bench leakage at fast (``mid_ua``, ``rx_on_ua``, ``dout_off_v``);
        planted fault rx_enable_left_out
    * - C3

@@ -45,7 +45,7 @@ drawn at transistor level from sg13_lv MOS, rppd and cap_cmim.
 ## Results
 
 Every figure below comes from `signoff run signoff/escal.toml` (run by
-`make test`) on the current tree. The benches simulate escal_out, the output
+`make test`) in one CI run of `.ci/run` on a fresh clone of the current tree. The benches simulate escal_out, the output
 stage, as extracted from its drawn layout (devices and capacitances; wire
 resistance is carried by escal_pad's rail resistors), and every other block
 from its schematic: source "extracted stage" in the table. The model rows
@@ -59,46 +59,61 @@ margin, the area and the plots.
 | calibrated pull-up (ohm) | 36 to 44 | 41.05 | 41.84 | 39.25 | 40.94 | 40.16 | extracted stage |
 | calibrated pull-down (ohm) | 36 to 44 | 40.33 | 41.44 | 40.34 | 40.99 | 39.54 | extracted stage |
 | PU / PD code chosen | | 19 / 19 | 22 / 22 | 18 / 19 | 25 / 27 | 16 / 16 | extracted stage |
-| cycles from reset release to done | at most 40 | 28 | 28 | 28 | 28 | 28 | extracted stage |
+| cycles from reset release to done | at most 40 | 30 | 30 | 30 | 30 | 30 | extracted stage |
+| recalibrated pull-up after the supply step (ohm) | 36 to 44, our own | | 40.39 | 40.47 | | | extracted stage |
+| recalibrated pull-down after the supply step (ohm) | 36 to 44, our own | | 40.06 | 39.85 | | | extracted stage |
+| live-code changes while OE is high | 0, our own | | 0 | 0 | | | extracted stage |
 | eye height at 800 Mb/s (% of swing) | at least 50 | 99.996 | 99.97 | 100.0 | 99.97 | 100.0 | extracted stage |
-| eye height at 1.2 Gb/s (% of swing) | stretch, at least 50 | 99.73 | 98.68 | 99.87 | 98.92 | 99.90 | extracted stage |
+| eye height at 1.2 Gb/s (% of swing) | stretch, at least 50 | 99.72 | 98.67 | 99.87 | 98.95 | 99.90 | extracted stage |
 | receive errors at 800 Mb/s (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted stage |
 | VDD current at 800 Mb/s (mA) | at most 20 | 4.24 | | | | | extracted stage |
 | HBM on PAD, rail peak (V) | at most 3.0 | 1.36 | 1.52 | 1.27 | 1.54 | 1.23 | extracted stage |
 | HBM on PAD, receiver gate peak (V) | at most 3.8 | 2.26 | 2.39 | 2.12 | 2.39 | 2.16 | extracted stage |
-| HBM on ZQ, rail peak (V) | at most 3.0 | 1.46 | 1.58 | 1.41 | 1.68 | 1.35 | extracted stage |
-| HBM on ZQ, comparator input peak (V) | at most 3.8 | 2.36 | 2.49 | 2.23 | 2.50 | 2.25 | extracted stage |
+| HBM on ZQ, rail peak (V) | at most 3.0, our own | 1.46 | 1.58 | 1.41 | 1.68 | 1.35 | extracted stage |
+| HBM on ZQ, comparator input peak (V) | at most 3.8, our own | 2.36 | 2.49 | 2.23 | 2.50 | 2.25 | extracted stage |
 | ramp, clamp current peak (mA) | at most 1 | | | 0.0057 | | | extracted stage |
-| leakage, tri-stated (uA) | at most 50 (stretch 5) | | | 9.15 | | | extracted stage |
+| leakage, tri-stated, PAD at VSS, VDD and VDD/2 with IE low (uA) | at most 50 (stretch 5) | | | 9.16 | | | extracted stage |
 | mismatch run, samples in window | at least 19 of 20 | | 20 of 20 | | | | extracted stage |
 | model against transistors at the model's codes (%) | at most 5 | 0.035 | 0.100 | 0.028 | 0.132 | 0.000 | model, extracted stage |
 | model calibration against transistor calibration (%) | at most 5 | 0.035 | 0.100 | 0.028 | 0.132 | 0.000 | model, extracted stage |
+| model edges into 1 pF open, largest error (%) | at most 10, our own | 7.91 | 7.53 | 7.99 | 8.60 | 7.47 | model, extracted stage |
+| model's codes after a recalibration equal its power-up codes | yes, our own | yes | yes | yes | yes | yes | model |
 | model's PU / PD code | | 19 / 19 | 22 / 22 | 18 / 19 | 25 / 27 | 16 / 16 | model |
 | controller bench failures | 0 | 0 | | | | | model in Icarus |
 | controller outputs unknown after reset | 0 | 0 | | | | | Icarus |
-| controller worst slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.344 / 0.112 | | | | | routed |
+| controller worst slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.165 / 0.102 | | | | | routed |
 | controller route violations | 0 | 0 | | | | | routed |
 
 The calibration bench runs the search on the whole IP and then holds PAD at
 VDD/2 through a 0.5 ohm source while the pad drives high and then low. In the
-mismatch run at slow the pull-up landed at 40.06 to 41.98 ohm and the
-pull-down at 39.65 to 41.58 ohm, with codes 22 and 23. The HBM rows give the
-larger magnitude of the +1 kV and -1 kV pulses. The leakage stretch goal of
-5 uA is not met. The controller's slack columns are the flow's own slow and
-fast corners (1.08 V 125 C and 1.32 V -40 C Liberty), hold being the closer
-check at both.
+mismatch run at slow the pull-up landed at 40.06 to 41.95 ohm and the
+pull-down at 39.68 to 41.61 ohm, with codes 22 and 23. The recalibration
+bench calibrates at the corner's supply, moves the supply to the other end of
+its range, where the old codes give 35.03 / 34.73 ohm (slow, 1.32 V) and
+44.83 / 45.96 ohm (fast, 1.08 V), and requests a recalibration with OE
+toggling. At fast, 1.32 V and 100 C the leakage bench gives 7.50 uA with PAD
+at VSS, 9.16 uA at VDD and 8.28 uA at VDD/2 with IE low, and the receiver
+draws 74.6 uA once IE is high. The HBM rows give the larger magnitude of the
++1 kV and -1 kV pulses. The leakage stretch goal of 5 uA is not met. The
+controller's slack columns are the flow's own slow and fast corners (1.08 V
+125 C and 1.32 V -40 C Liberty), hold being the closer check at both. Rows
+marked "our own" are the project's, beyond the specification's table.
 
 The model bench fits the model's parameters at each corner from block
 simulations, runs the model's calibration with the controller in Icarus, and
 then simulates the transistors at the model's codes and in a calibration of
 their own. `make model-codes` keeps the record of both codes in
 `model/codes.txt`: at its last run (`signoff sim signoff/escal.toml model
---corner tt,slow,fast,slow_hot,fast_cold --samples 0 -j 3`, 7.8 minutes on 3
-cores with other runs sharing the machine) the model's codes equalled the
-transistors' at all five corners. `make model-loads` compares the model's
-edges with the transistors' into 1 to 6 pF, with and without 50 ohm to
-VDD/2, at tt, slow and fast: at its last run all 60 delays and 20 % to 80 %
-times of the model were within 8 % of the transistors' (`model/loads.txt`).
+--corner tt,slow,fast,slow_hot,fast_cold --samples 0 -j 2`, 13.3 minutes on 2
+cores) the model's codes equalled the transistors' at all five corners.
+`make model-loads` compares the model's edges with the transistors' into 1 to
+6 pF, with and without 50 ohm to VDD/2, at tt, slow and fast: at its last run
+all 60 delays and 20 % to 80 % times of the model were within 8.1 % of the
+transistors' (`model/loads.txt`). The model's own row takes one more load,
+1 pF with no termination, at every corner in the model bench.
+`model/escal_model.sv` puts the model and the controller behind the IP's
+ports, with the load given as a Thevenin pair and a capacitance, so a
+processor simulation can put it on a bus.
 
 Before the stage was drawn, the schematic with estimated wire loads in its
 place gave the same codes and calibrated impedances to within 0.01 ohm: the
@@ -141,25 +156,30 @@ the rules that a drawn pad meets first, each with no error in the run above:
 
 ### Run times
 
-Single runs on one thread, from CI's whole run on 8 cores with other runs
-sharing the machine. That run was about 1.4 times slower than the one before
-it on the same benches (its `signoff run` took 1429 s against 1036 s, the
-fault reruns 231 s against 168 s):
+From the CI run that made the results above (`.ci/run` on a fresh clone with
+an empty HOME, 8 cores). Single runs are on one thread each, with the other
+runs of the sign-off sharing the machine, and are read from the times of each
+run's files:
 
 | Run | Time |
 |---|---|
-| `make` (calibration at tt, with `--samples 0`), two other runs sharing the machine | 2.5 min |
-| calibration bench, one corner | 4.0 to 4.9 min |
-| model bench, one corner | 3.7 to 4.2 min |
-| eye bench, slowest corner (fast_cold) | 11.0 min |
-| hbm bench, slowest corner (fast) | 2.8 min |
-| flow bench (`bash flow/run.sh`, 2 threads) | 1.3 min |
-| faults of `signoff/escal.toml` (three, one a calibration at tt) | 3.9 min |
-| CI (`.ci/run` on a fresh clone with an empty HOME, 8 cores) | 29.0 min |
+| calibration bench, one corner | 3.3 to 3.8 min |
+| eye bench, slowest corner (fast_cold) | 8.8 min |
+| recalibration bench, slow / fast | 5.5 / 5.1 min |
+| model bench, one corner | 3.2 to 3.5 min |
+| hbm bench, slowest corner (fast) | 2.1 min |
+| flow bench (`bash flow/run.sh`, 2 threads) | 1.4 min |
+| spec check of `signoff run signoff/escal.toml`, every bench at once | 22.0 min |
+| faults of `signoff/escal.toml` (five, one a calibration at tt) | 2.2 min |
+| `make test`, wall | 24.9 min |
+| `make test`, CPU time (user plus sys, every process on every core) | 151 core-minutes |
 
-Each bench's time limit in `signoff/escal.toml` is at least twice its timed
-run: 30 minutes for the eye bench, 12 for calibration, 10 for hbm and for
-the model, and 5 for the flow.
+The CPU time counts every simulation with the layout checks and the flow,
+so it bounds the simulations' core-minutes from above, and a 2-core machine
+needs about 76 minutes for them. Each bench's time limit in
+`signoff/escal.toml` is at least twice its timed run: 30 minutes for the eye
+bench, 20 for recalibration, 12 for calibration, 10 for hbm and for the
+model, and 5 for the flow.
 
 ## Commands
 
