@@ -207,7 +207,7 @@ Results
 
 Every figure below comes from the whole ``make test`` of one CI run on a
 fresh clone of the current tree (``signoff run signoff/escal.toml`` and
-``signoff run signoff/escal_out.toml``, 24.9 minutes with the build on
+``signoff run signoff/escal_out.toml``, 30.8 minutes with the build on
 8 cores), except where the run column names another command. The source says what was simulated: "extracted
 stage" means escal_out extracted from its drawn layout (devices and
 capacitances) with every other block from its schematic, "model" means the

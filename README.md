@@ -163,23 +163,26 @@ run's files:
 
 | Run | Time |
 |---|---|
-| calibration bench, one corner | 3.3 to 3.8 min |
-| eye bench, slowest corner (fast_cold) | 8.8 min |
-| recalibration bench, slow / fast | 5.5 / 5.1 min |
-| model bench, one corner | 3.2 to 3.5 min |
-| hbm bench, slowest corner (fast) | 2.1 min |
-| flow bench (`bash flow/run.sh`, 2 threads) | 1.4 min |
-| spec check of `signoff run signoff/escal.toml`, every bench at once | 22.0 min |
-| faults of `signoff/escal.toml` (five, one a calibration at tt) | 2.2 min |
-| `make test`, wall | 24.9 min |
-| `make test`, CPU time (user plus sys, every process on every core) | 151 core-minutes |
+| calibration bench, one corner or mismatch sample | 2.8 to 3.5 min |
+| eye bench, slowest corner (fast) | 10.1 min |
+| recalibration bench, slow / fast | 8.3 / 7.7 min |
+| model bench, one corner (slowest fast_cold) | 4.6 to 5.3 min |
+| hbm bench, slowest corner (fast) | 2.6 min |
+| flow bench (`bash flow/run.sh`, 2 threads) | 1.8 min |
+| spec check of `signoff run signoff/escal.toml`, every bench at once | 26.7 min |
+| faults of `signoff/escal.toml` (five, one a calibration at tt) | 3.4 min |
+| `make test`, wall | 30.8 min |
+| `make test`, CPU time (user plus sys, every process on every core) | 183 core-minutes |
 
 The CPU time counts every simulation with the layout checks and the flow,
 so it bounds the simulations' core-minutes from above, and a 2-core machine
-needs about 76 minutes for them. Each bench's time limit in
-`signoff/escal.toml` is at least twice its timed run: 30 minutes for the eye
-bench, 20 for recalibration, 12 for calibration, 10 for hbm and for the
-model, and 5 for the flow.
+needs about 92 minutes for them. The whole `.ci/run` took 30.8 minutes. The
+same benches ran 1.2 to 1.5 times longer than in the CI run before, on the
+same circuits and benches and the same machine kind. Each bench's time limit in
+`signoff/escal.toml` is at least twice its timed run but one: 30 minutes for
+the eye bench, 20 for recalibration, 12 for calibration, 10 for hbm and 5 for
+the flow. The model bench keeps its 10 minutes, 1.9 times its slowest corner
+in this run; its comparator-offset and search decks take 4 of its 5 minutes.
 
 ## Commands
 
