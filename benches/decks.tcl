@@ -45,11 +45,7 @@ proc deck_figures {deck name {parameters {}}} {
     if {[regexp -line {^.*(error|Error|ERROR).*$} $log line]} {
         error "$name: $line"
     }
-    set printed [dict create]
-    foreach {-> key value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)\s*$} $log] {
-        dict set printed $key $value
-    }
-    return $printed
+    return [printed_figures $log]
 }
 
 proc run_deck {deck name {parameters {}}} {

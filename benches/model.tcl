@@ -284,10 +284,7 @@ if {[catch {exec iverilog -g2012 -o $vvp [file join $root benches model_cal.sv] 
 if {[catch {exec vvp -n $vvp +escal_params=$paramsPath +edge_pu=$edgePu +edge_pd=$edgePd} log]} {
     fail "vvp: $log"
 }
-set model [dict create]
-foreach {-> key value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)\s*$} $log] {
-    dict set model $key $value
-}
+set model [printed_figures $log]
 set modelKeys {model_done_cycles model_pu_code model_pd_code model_zpu_ohm model_zpd_ohm model_recal_cycles
                model_recal_pu_code model_recal_pd_code model_rise_ps model_fall_ps}
 need $model $modelKeys vvp

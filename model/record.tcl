@@ -10,6 +10,8 @@ lassign $argv runs paramsDir record command
 set corners {tt slow fast slow_hot fast_cold}
 set keys {model_pu_code model_pd_code pu_code pd_code codes_equal error_pct calibration_error_pct}
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tools wrdata.tcl]
+
 proc fail {message} {
     puts stderr "record.tcl: $message"
     exit 1
@@ -26,10 +28,7 @@ foreach corner $corners {
     set channel [open [file join $folder command.log] r]
     set log [read $channel]
     close $channel
-    set figures [dict create]
-    foreach {-> key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
-        dict set figures $key $value
-    }
+    set figures [printed_figures $log]
     set row [list $corner]
     foreach key $keys {
         if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {

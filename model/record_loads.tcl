@@ -41,9 +41,7 @@ foreach corner $corners {
         set channel [open $path r]
         set log [read $channel]
         close $channel
-        foreach {-> key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
-            dict set figures $key $value
-        }
+        set figures [printed_figures $log]
     } else {
         lappend failures "no $path"
     }

@@ -22,10 +22,7 @@ proc read_figures {path} {
     set text [read $channel]
     close $channel
 
-    set figures [dict create]
-    foreach {-> name value} [regexp -all -inline -line {^\s*(\w+)\s+=\s+(\S+)\s*$} $text] {
-        dict set figures $name $value
-    }
+    set figures [printed_figures $text]
     set names {calibration_temp_c pu_code pd_code}
     foreach leg {pu pd} {
         foreach temperature $temperatures {

@@ -74,6 +74,16 @@ proc read_wrdata {path wanted} {
     return $data
 }
 
+# Figures that ngspice's print and the benches' own scripts write as
+# 'name = number' lines, as a dict; a later line overrides an earlier one
+proc printed_figures {text} {
+    set figures [dict create]
+    foreach {-> name value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)\s*$} $text] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
 # trapezoid average with the window ends interpolated
 proc window_mean {times values start stop} {
     set first [lindex $times 0]
