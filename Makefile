@@ -50,22 +50,26 @@ build/stim/prbs7_1200.spice: tools/prbs.tcl
 	@mkdir -p $(@D)
 	tclsh $< -name prbs7_1200 -ui 0.8333333e-9 -edge 50e-12 -start 600e-9 -periods 1 > $@
 
-layout: build/gds/escal_out.gds
+# Drawn blocks, each by its own Magic script, and their ports in schematic order
+DRAWN := escal_out
+PORTS_escal_out := PAD PUG0 PUG1 PUG2 PUG3 PUG4 PUG5 PDG0 PDG1 PDG2 PDG3 PDG4 PDG5 VDD VSS
 
-# Magic draws the stage and prints its rail resistance; KLayout adds EXTBlock
-build/gds/escal_out.gds: layout/escal_out.tcl layout/extblock.py
+layout: $(DRAWN:%=build/gds/%.gds)
+
+# Magic draws a block and prints its checks; KLayout adds EXTBlock
+build/gds/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< | grep -E '^(rail_|magic_drc)'
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< | grep -E '^[a-z_]+ = '
 	@test -s $@
 	$(PYTHON_EXE) layout/extblock.py $@
 
-pex: build/pex/escal_out.spice
+pex: $(DRAWN:%=build/pex/%.spice)
 
 # Magic exits 0 even when the script stops, so a stale netlist must not survive
-build/pex/escal_out.spice: build/gds/escal_out.gds layout/extract.tcl
+build/pex/%.spice: build/gds/%.gds layout/extract.tcl
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl | grep -E '^pex_'
+	CELL=$* PORTS="$(PORTS_$*)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl | grep -E '^pex_'
 	@test -s $@
 
 layout-picture: doc/escal_out_layout.png

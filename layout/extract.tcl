@@ -1,4 +1,5 @@
-# ESCAL output stage extraction for simulation, capacitance only (make pex)
+# Extraction of a drawn block for simulation, capacitance only (make pex).
+# CELL names the block and PORTS its ports in the schematic's order.
 #
 # Fingers in parallel are merged into one device with m, because one device
 # a finger doubled the run time of the benches, and pre_layout=0 keeps the
@@ -9,18 +10,19 @@
 # hand each body's capacitance half to each end of its strip, as a lumped pi
 # section would.
 
-set ports {PAD PUG0 PUG1 PUG2 PUG3 PUG4 PUG5 PDG0 PDG1 PDG2 PDG3 PDG4 PDG5 VDD VSS}
+set cell $env(CELL)
+set ports $env(PORTS)
 set folder build/pex
 file mkdir $folder
 
 # Flat extraction
 crashbackups stop
 drc off
-gds read build/gds/escal_out.gds
-load escal_out
+gds read build/gds/$cell.gds
+load $cell
 select top cell
-flatten escal_out_flat
-load escal_out_flat
+flatten ${cell}_flat
+load ${cell}_flat
 cd $folder
 extract do local
 extract no resistance
@@ -29,12 +31,12 @@ extract all
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice cthresh 0
-ext2spice -o escal_out_flat.spice
+ext2spice -o ${cell}_flat.spice
 cd ../..
 
 # Strip ends of each body node
 set ends [dict create]
-set stream [open $folder/escal_out_flat.ext]
+set stream [open $folder/${cell}_flat.ext]
 while {[gets $stream line] >= 0} {
     if {[regexp {^device rsubckt rppd } $line]} {
         set names [regexp -all -inline {"[^"]+"} $line]
@@ -45,7 +47,7 @@ while {[gets $stream line] >= 0} {
 close $stream
 
 # Netlist with the schematic's ports, body capacitance moved to the ends
-set stream [open $folder/escal_out_flat.spice]
+set stream [open $folder/${cell}_flat.spice]
 set lines [split [read $stream] \n]
 close $stream
 set nets {}
@@ -117,9 +119,9 @@ foreach port $ports {
     }
 }
 
-set stream [open $folder/escal_out.spice w]
-puts $stream "* escal_out extracted from build/gds/escal_out.gds by layout/extract.tcl"
-puts $stream ".subckt escal_out [join $ports]"
+set stream [open $folder/$cell.spice w]
+puts $stream "* $cell extracted from build/gds/$cell.gds by layout/extract.tcl"
+puts $stream ".subckt $cell [join $ports]"
 set index 0
 dict for {key sum} $fingers {
     lassign $key model one gate two bulk width length
@@ -136,7 +138,7 @@ dict for {key value} $caps {
     set total [expr {$total + $value}]
     incr index
 }
-puts $stream ".ends escal_out"
+puts $stream ".ends $cell"
 close $stream
 puts [format "pex_caps = %d, pex_total_ff = %.1f, strip_bodies = %d" $index [expr {$total * 1e15}] [dict size $ends]]
 quit -noprompt
