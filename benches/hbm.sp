@@ -1,4 +1,4 @@
-ESCAL HBM: plus and minus 1 kV from PAD and from ZQ to VSS, unpowered
+ESCAL HBM: plus and minus kv kilovolts (1 by default) from PAD and from ZQ to VSS, unpowered
 .include $ROOT/build/netlist/escal_pu_unit.spice
 .include $ROOT/build/netlist/escal_pd_unit.spice
 .include $ROOT/build/netlist/escal_pu_half.spice
@@ -12,14 +12,14 @@ ESCAL HBM: plus and minus 1 kV from PAD and from ZQ to VSS, unpowered
 .include $ROOT/circuits/escal_pad.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param polarity=1 tedge=2n
+.param polarity=1 kv=1 tedge=2n
 
 * Tester network. A step in series with the uncharged 100 pF drives the
 * same current as a charged capacitor behind a closing switch.
-vhbm hbm 0 pwl(0 0 1n 0 {1n+tedge} {1000*polarity})
+vhbm hbm 0 pwl(0 0 1n 0 {1n+tedge} {1000*kv*polarity})
 chbm hbm hbmc 100p
 rhbm hbmc pad 1.5k
-vzhbm zhbm 0 pwl(0 0 1n 0 {1n+tedge} {1000*polarity})
+vzhbm zhbm 0 pwl(0 0 1n 0 {1n+tedge} {1000*kv*polarity})
 czhbm zhbm zhbmc 100p
 rzhbm zhbmc zq 1.5k
 
