@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 LEAVES := escal_pu_unit escal_pd_unit escal_pu_half escal_pd_half escal_pu_rep escal_pd_rep \
           escal_pd_rep_half escal_predrv escal_rx escal_clamp escal_esd_primary escal_zq_esd escal_cmp
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-GENERATED := circuits/escal_out.spice circuits/escal_zq.spice
+GENERATED := circuits/escal_out.spice circuits/escal_zq.spice circuits/escal_zq_rep.spice
 STIMULI := build/stim/prbs7_800.spice build/stim/prbs7_1200.spice
 COSIM := build/rtl/escal_ctrl_cosim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
@@ -34,6 +34,9 @@ circuits/escal_out.spice: tools/gen_out.tcl
 circuits/escal_zq.spice: tools/gen_zq.tcl
 	tclsh $< > $@
 
+circuits/escal_zq_rep.spice: tools/gen_zq_rep.tcl
+	tclsh $< > $@
+
 rtl: $(COSIM)
 
 $(COSIM): rtl/escal_ctrl.sv rtl/escal_ctrl_cosim.sv
@@ -53,6 +56,9 @@ build/stim/prbs7_1200.spice: tools/prbs.tcl
 # Drawn blocks, each by its own Magic script, and their ports in schematic order
 DRAWN := escal_out
 PORTS_escal_out := PAD PUG0 PUG1 PUG2 PUG3 PUG4 PUG5 PDG0 PDG1 PDG2 PDG3 PDG4 PDG5 VDD VSS
+DRAWN += escal_zq_rep
+PORTS_escal_zq_rep := ZQ MID GZQ0 GZQ1 GZQ2 GZQ3 GZQ4 GPU0 GPU1 GPU2 GPU3 GPU4 GPD0 GPD1 GPD2 GPD3 GPD4 \
+                      PUEN VDD VSS
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -72,9 +78,12 @@ build/pex/%.spice: build/gds/%.gds layout/extract.tcl
 	CELL=$* PORTS="$(PORTS_$*)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl | grep -E '^pex_'
 	@test -s $@
 
-layout-picture: doc/escal_out_layout.png
+layout-picture: doc/escal_out_layout.png doc/escal_zq_rep_layout.png
 
 doc/escal_out_layout.png: build/gds/escal_out.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
+doc/escal_zq_rep_layout.png: build/gds/escal_zq_rep.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
 build: netlists generated rtl stimuli layout pex

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Types out circuits/escal_zq.spice: the calibration replicas, the comparator
-# input mux and the VREF decoupling.
+# Types out circuits/escal_zq.spice: the replica gates around escal_zq_rep, the
+# comparator input mux and the VREF decoupling.
 # Usage: tclsh tools/gen_zq.tcl > circuits/escal_zq.spice
 
 proc bits {name} { join [lmap bit {0 1 2 3 4} {string cat $name $bit}] }
@@ -15,30 +15,20 @@ puts "xpuen PUEN CAL_EN SEL_PU VDD VSS sg13g2_and2_1"
 
 # Replica gates come from kit cells on VDD, so a replica finger sees the
 # same gate drive as a driver finger behind the pre-driver
-puts "\n* PD replica at ZQ, trial code"
+puts "\n* replica gates: PD at ZQ on the trial code, PU over MID on the trial code,"
+puts "* PD copy under MID on the calibrated code"
 foreach bit {0 1 2 3 4} {
     puts "xgzq$bit GZQ$bit PDT$bit CAL_EN VDD VSS sg13g2_and2_1"
-    for {set finger 0} {$finger < 2 ** $bit} {incr finger} {
-        puts "xzq${bit}_$finger ZQ GZQ$bit VSS escal_pd_rep"
-    }
 }
-
-puts "\n* PU replica over MID, trial code"
 foreach bit {0 1 2 3 4} {
     puts "xgpu$bit GPU$bit PUT$bit PUEN VDD VSS sg13g2_nand2_1"
-    for {set finger 0} {$finger < 2 ** $bit} {incr finger} {
-        puts "xpu${bit}_$finger MID GPU$bit VDD escal_pu_rep"
-    }
 }
-
-puts "\n* PD replica copy under MID, calibrated code and the half unit"
 foreach bit {0 1 2 3 4} {
     puts "xgpd$bit GPD$bit PD$bit PUEN VDD VSS sg13g2_and2_1"
-    for {set finger 0} {$finger < 2 ** $bit} {incr finger} {
-        puts "xpd${bit}_$finger MID GPD$bit VSS escal_pd_rep"
-    }
 }
-puts "xpdh MID PUEN VSS escal_pd_rep_half"
+
+puts "\n* replica arrays, drawn (the half finger is on PUEN)"
+puts "xrep ZQ MID [bits GZQ] [bits GPU] [bits GPD] PUEN VDD VSS escal_zq_rep"
 
 puts {
 * VREF decoupling: 2 pF takes up kickback within half a cycle
