@@ -7,7 +7,7 @@ E {}
 C {iopin.sym} -200 -600 0 1 {name=p1 lab=N}
 C {ipin.sym} -200 -570 0 0 {name=p2 lab=G}
 C {iopin.sym} -200 -540 0 1 {name=p3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.3u w=0.325u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.3u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=MID}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=G}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}

@@ -61,7 +61,7 @@ foreach line $lines {
             if {[llength [lsort -unique [list $drain $gate $source $bulk]]] == 1} continue
             foreach word [lrange $line 6 end] {
                 lassign [split $word =] key value
-                set size($key) [expr {[string map {m e-3 u e-6 n e-9 p e-12} $value]}]
+                set size($key) [expr {[string map {m e-3 u e-6 n e-9 p e-12 f e-15} $value]}]
             }
             foreach node [list $drain $gate $source $bulk] { dict set nets $node 1 }
 

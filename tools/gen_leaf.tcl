@@ -35,10 +35,12 @@ leg escal_pd_rep n 1 {"one unit finger" "the finger's own strip"}
 leg escal_pu_rep p 1 {"one unit finger" "the finger's own strip"}
 
 # Replica of the fixed half unit: half the MOS width and twice the strip,
-# so the finger keeps the unit's drop split between MOS and ballast
+# so the finger keeps the unit's drop split between MOS and ballast. The
+# width is rounded up to 10 nm, because the kit's generator draws a finger
+# centred on a 5 nm grid and makes 0.325 um into 0.33 um.
 sch::begin
 sch::ports N inout G in VSS inout
-sch::mos n M1 0 0 MID G VSS VSS [format %gu [expr {$pd_width / 2}]] $length 1 "half-width unit finger"
+sch::mos n M1 0 0 MID G VSS VSS [format %gu [expr {ceil($pd_width / 2 * 100 - 1e-9) / 100}]] $length 1 "half-width unit finger"
 sch::rppd R1 300 -60 N HALF VSS $strip_w $strip_l "two strips in series"
 sch::rppd R2 300 60 HALF MID VSS $strip_w $strip_l
 sch::write [file join $folder escal_pd_rep_half.sch]
