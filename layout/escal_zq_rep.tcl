@@ -176,14 +176,15 @@ foreach name {zq pd pu} {
 }
 set gateOptions {l 0.3 guard 0 topc 1 botc 1 viagate 0}
 set stripOptions {w 0.5 l 4.5 bar 0 guard 0}
-set zqWidth 0.65
+set pdWidth 0.65
+set puWidth 2.4
 set halfWidth 0.33
-dict set sides zq mos [device sg13_lv_nmos w $zqWidth nf 2 {*}$gateOptions]
-dict set sides zq hwDevice [expr {$zqWidth / 2}]
-dict set sides pd mos [device sg13_lv_nmos w 0.65 nf 2 {*}$gateOptions]
-dict set sides pd hwDevice $hwPD
-dict set sides pu mos [device sg13_lv_pmos w 2.4 nf 2 {*}$gateOptions]
-dict set sides pu hwDevice $hwPU
+foreach name {zq pd} {
+    dict set sides $name mos [device sg13_lv_nmos w $pdWidth nf 2 {*}$gateOptions]
+    dict set sides $name hwDevice [expr {$pdWidth / 2}]
+}
+dict set sides pu mos [device sg13_lv_pmos w $puWidth nf 2 {*}$gateOptions]
+dict set sides pu hwDevice [expr {$puWidth / 2}]
 dict set sides pd mosHalf [device sg13_lv_nmos w $halfWidth nf 2 {*}$gateOptions]
 dict set sides pd hwHalf [expr {$halfWidth / 2}]
 set strips [device rppd nx 2 {*}$stripOptions]
