@@ -84,7 +84,7 @@ doc/escal_out_layout.png: build/gds/escal_out.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
 doc/escal_zq_rep_layout.png: build/gds/escal_zq_rep.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@
+	$(PYTHON_EXE) layout/picture.py $< $@ 960 800
 
 build: netlists generated rtl stimuli layout pex
 

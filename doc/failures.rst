@@ -170,3 +170,31 @@ The ramp bench's loop over four ramp times first created the 1 us and
 100 ns figures inside each transient's plot, and ngspice drops such vectors
 when the next analysis makes a new plot. The figures are now created before
 the first analysis, so the last print finds them (bench ramp at fast).
+
+Half replica finger off the drawing grid
+----------------------------------------
+
+The half replica finger was 0.325 um wide, half a unit finger. The kit's
+generator draws a device centred on its origin on the 5 nm grid, so it drew
+the finger 0.33 um wide, and LVS refused the 1.5 % difference. The schematic
+now rounds the half finger up to 0.33 um (``tools/gen_leaf.tcl``). Against the
+driver's half unit it moved from -1.17 % (ratio bench at tt, schematic) to
+-0.26 % (the same, both blocks extracted).
+
+Extraction stopped on a narrow finger
+-------------------------------------
+
+The first extraction of escal_zq_rep stopped in ``layout/extract.tcl`` with a
+Tcl error, because Magic wrote the half finger's drain area in femtometres
+squared (62.7f) and the script read only the m, u, n and p prefixes. It now
+reads f as well.
+
+Layout fault the calibration never saw
+--------------------------------------
+
+The planted half-width PD replica finger was first moved into the layout
+alone. The sign-off compares our extraction with the schematic before a bench
+simulates it, so the calibration row came back as not measured instead of
+failing, which does not count as a catch. The fault now narrows the finger in
+the schematic and in both PD rows of the layout, where LVS sees nothing wrong
+and only the calibration can catch it.

@@ -1,8 +1,9 @@
-# Renders the stage's GDS to a PNG for the documentation
+# Renders a drawn block's GDS to a PNG for the documentation, 2400 by 520 pixels unless given
 import sys
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
+width, height = (int(sys.argv[3]), int(sys.argv[4])) if len(sys.argv) > 4 else (2400, 520)
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
@@ -18,4 +19,4 @@ while not layer.at_end():
     props.visible = (props.source_layer, props.source_datatype) in shown
     layer.next()
 view.zoom_fit()
-view.save_image(png, 2400, 520)
+view.save_image(png, width, height)

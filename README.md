@@ -154,6 +154,52 @@ the rules that a drawn pad meets first, each with no error in the run above:
 | Mn.e, Mn.f | the same on Metal2 to Metal5 (M2.e to M5.f) | back end | 0 |
 | TM2.bR | TopMetal2 space, recommended | back end | 0 |
 
+### Calibration replicas
+
+escal_zq_rep holds the three replica arrays of escal_zq: the PD replica at ZQ,
+the PU replica over MID and the PD copy under MID with its half finger. It is
+drawn by `layout/escal_zq_rep.tcl` in the driver's finger geometry, and every
+bench that calibrates simulates its extraction. escal_zq keeps the gating
+cells, the mux and the decoupling, which still run from their schematics.
+Figures from the runs named, all on the extracted blocks:
+
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| area | | 67.4 x 56.4 um (3800 um2) | `signoff run signoff/escal_zq_rep.toml` |
+| DRC errors (kit deck) | 0 | 0 | same |
+| LVS | match | match | same |
+| smallest conductance step between adjacent codes of any array (fingers) | at least 0.5 | 1.000 at tt, slow and fast | same, bench `steps` |
+| replica finger against a sixth of a driver unit, leg 0 and all legs, each array (%) | | 0.000 at tt, slow and fast | `signoff sim signoff/escal.toml ratio --corner tt,slow,fast` |
+| half finger against the driver's half unit (%) | | -0.26 (tt), -2.71 (slow), 0.99 (fast) | same |
+
+![escal_zq_rep layout](doc/escal_zq_rep_layout.png)
+
+Each array is a row of two-finger devices at a 3.4 um pitch, from the bottom
+the ZQ replica, the PD copy and the PU replica in its n-well. A finger has the
+driver's width and length (0.65 or 2.4 um by 0.3 um), its poly runs the same
+way, and it has its own 0.5 by 4.5 um rppd strip above its drain, 0.98 um from
+its neighbour as in a driver unit. A driver unit shares one drain strap among
+six fingers, which a replica finger cannot do, because each finger reaches its
+node through its own strip. Two fingers on one diffusion, drains outside and
+the source shared, is the most that keeps every drain apart, and each finger
+then sees a drain on one side and a shared source on the other, as in the
+driver. The legs of 1, 2, 4, 8 and 16 fingers are placed as mirror pairs
+about the centre of each row, leg 0 and the half finger beside the centre,
+with dummy fingers at both ends. The ZQ and PU rows hold a dummy device where
+the PD copy has its half finger (0.33 um, two strips in series). The ZQ
+replica and the PD copy share the VSS rail, MID runs between the PD copy and
+the PU replica as PAD does in escal_out, and each row sits in its own tap ring.
+
+The kit's MOS model has no layout stress or proximity terms and our
+extraction carries capacitance only, so the drawn replicas give the
+conductance of their schematic, and the ratio bench's 0.000 % still says
+nothing of silicon matching. It does show that the drawn fingers and strips
+are the driver's. The half finger differs by design, and its error moves
+with the corner. With the drawn replicas the calibration at tt ended at codes
+19 / 19 with 41.05 / 40.33 ohm (2.7 min), and at slow at 22 / 22 with
+41.84 / 41.44 ohm (2.8 min), as before (`signoff sim signoff/escal.toml
+calibration --corner tt,slow --samples 0 -j 2`).
+
 ### Run times
 
 From the CI run that made the results above (`.ci/run` on a fresh clone with
@@ -194,7 +240,7 @@ needs OpenROAD, Yosys and the OpenROAD flow scripts under `FLOW_HOME`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists, the controller and the output stage's layout and extraction, then runs the calibration at the typical corner and prints the codes and impedances |
+| `make` | builds the netlists, the controller and the layouts and extractions of the output stage and the replicas, then runs the calibration at the typical corner and prints the codes and impedances |
 | `make test` | runs the tcltest checks of the measurement scripts and the model's fit, and `signoff run` on every configuration in `signoff/` |
 | `make flow` | runs the kit's stock OpenROAD flow (ORFS under `FLOW_HOME`) on the controller into `build/flow/` and prints its slack at the slow and fast corners, route violations and cell area (the bench `flow` of `signoff run`) |
 | `make model-codes` | runs the model bench at every corner, writes `model/codes.txt` (model codes against transistor codes) and the model's parameters `model/params/CORNER.txt`, outside CI |
@@ -216,7 +262,7 @@ in `signoff/pending`, which CI prints.
 | `model/` | the real-number model of the pad and its wrapper with the controller behind the IP's ports, its parameter fit, the record of its codes, its parameters at each corner and its edges across loads |
 | `flow/` | the controller's ORFS configuration, its SDC, the flow's hooks and `run.sh` |
 | `benches/` | ngspice decks, the d_cosim wrapper subcircuit, the controller's reset test and its self-checking bench around the model |
-| `layout/` | the Magic script that draws escal_out, our extraction, and the KLayout scripts for the EXTBlock layer and the picture |
+| `layout/` | the Magic scripts that draw escal_out and escal_zq_rep, our extraction, and the KLayout scripts for the EXTBlock layer and the picture |
 | `tools/` | measurement scripts (impedance, eye, PRBS7, live-code changes, drift) and the scripts that type out regular circuits |
 | `tests/` | tcltest checks of the measurement scripts and the model's fit, their cases, and the planted faults |
 | `signoff/` | the locked limits, the project's configurations and the list of open items |
@@ -225,12 +271,12 @@ in `signoff/pending`, which CI prints.
 
 Some circuit files are typed out by a script, which is committed beside
 them: `escal_out.spice` (`tools/gen_out.tcl`), `escal_zq.spice`
-(`tools/gen_zq.tcl`), the driver, replica and pre-driver schematics
+(`tools/gen_zq.tcl`), `escal_zq_rep.spice` (`tools/gen_zq_rep.tcl`), the driver, replica and pre-driver schematics
 (`tools/gen_leaf.tcl`) and `escal_cmp.sch` (`tools/gen_cmp.py`). The
-Makefile regenerates the two SPICE levels. The clamp schematic was typed out
+Makefile regenerates the three SPICE levels. The clamp schematic was typed out
 once by a script that is not kept, and is edited as a schematic since.
-The layout picture `doc/escal_out_layout.png` is made from the built GDS by
-`make layout-picture` (`layout/picture.py`). `model/codes.txt` and
+The layout pictures `doc/escal_out_layout.png` and `doc/escal_zq_rep_layout.png`
+are made from the built GDS by `make layout-picture` (`layout/picture.py`). `model/codes.txt` and
 `model/params/*.txt` are written by `make model-codes` (`model/record.tcl`
 from the model bench's runs), `model/loads.txt` by `make model-loads`
 (`model/record_loads.tcl`), `doc/drift.txt` by `make drift`
