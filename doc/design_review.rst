@@ -227,9 +227,17 @@ is, what was changed, and the run that covers it. Runs are named by their bench
      - The replica to driver ratio rests on the model's identity: the
        replicas are single fingers in an undrawn cell.
      - serious
-     - Open: escal_zq is to be drawn in the driver unit's geometry, and is
-       listed in ``signoff/pending`` until then.
-     - none yet
+     - In part: the replica arrays are drawn as escal_zq_rep in the driver's
+       finger width, length, orientation and strip, with binary legs in
+       mirror pairs and dummy fingers, and every bench that calibrates
+       simulates their extraction. Because the kit's MOS model has no layout
+       stress terms, the ratio still reads 0.000 %, so the finding stays
+       open in ``signoff/pending`` with the undrawn rest of escal_zq
+       (comparator pair in common centroid among it).
+     - ``signoff run signoff/escal_zq_rep.toml`` (DRC, LVS, conductance
+       steps, planted fault rep_finger_strip_left_out); bench ratio at tt,
+       slow and fast; bench calibration at tt and slow; planted fault
+       pd_replica_half_width
    * - C4
      - The model has no DOUT and its load is a set of parameters, so it
        cannot sit on a bus, and its rows compare leg conductances fitted on
