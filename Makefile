@@ -92,12 +92,20 @@ build: netlists generated rtl stimuli layout pex
 calibrate: build
 	signoff sim signoff/escal.toml calibration --corner tt --samples 0
 
+# The drawn blocks' own configurations are short and run side by side, each
+# into its own log, before the whole IP's
+BLOCK_CONFIGS := $(filter-out signoff/escal.toml %.limits.toml,$(CONFIGS))
+
 test: build
 	tclsh tests/all.tcl
-	@for config in $(CONFIGS); do \
-	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/test
+	@pids=; for config in $(BLOCK_CONFIGS); do \
+	    signoff run -j 2 $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/test/$$(basename $$config .toml).log; done; \
+	exit $$status
+	signoff run signoff/escal.toml
 
 # Stock OpenROAD flow on the controller, outside make build
 flow:
