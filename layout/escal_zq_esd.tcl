@@ -1,0 +1,155 @@
+# ESCAL ZQ protection layout, run by Magic in batch mode (make layout)
+
+set railWidth 6.0
+set railIn 3.0
+set ringWidth 0.8
+set busLow 2.5
+set busHigh 14.5
+set drainWidth 0.3
+
+# Drawing helpers
+proc rect {layer x0 y0 x1 y1} {
+    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+    paint $layer
+}
+
+# Rows: u runs from the device centre towards the ZQ bus
+proc row {y0 dir} {
+    set ::rowY $y0
+    set ::rowDir $dir
+}
+proc y {u} { return [expr {$::rowY + $::rowDir * $u}] }
+proc band {layer x0 x1 u0 u1} { rect $layer $x0 [y $u0] $x1 [y $u1] }
+
+proc place {cell x y} {
+    box values $x $y $x $y
+    getcell $cell child 0 0
+}
+
+proc device {name args} {
+    set cell [magic::gencell_makecell sg13g2::$name {*}$args]
+    load escal_zq_esd
+    return $cell
+}
+
+# Diode as escal_out draws it: gate-off MOS, drains up to the bus, gate
+# and sources down to the rail
+proc diode {x cell nf pitch hw busIn} {
+    global railIn drainWidth
+    place $cell $x $::rowY
+    set first [expr {$x - $nf / 2.0 * $pitch}]
+    foreach sign {-1 1} {
+        band metal1 [expr {$first + 0.5 * $pitch - 0.215}] [expr {$first + ($nf - 0.5) * $pitch + 0.215}] \
+            [expr {$sign * ($hw + 0.115)}] [expr {$sign * ($hw + 0.325)}]
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [expr {$first + $k * $pitch}]
+        if {$k % 2 == 0} {
+            band metal2 [expr {$cx - $drainWidth / 2}] [expr {$cx + $drainWidth / 2}] 0 [expr {$busIn + 0.5}]
+        } else {
+            band metal2 [expr {$cx - 0.1}] [expr {$cx + 0.1}] 0 [expr {-$railIn - 0.5}]
+            band metal1 [expr {$cx - 0.08}] [expr {$cx + 0.08}] [expr {-$hw + 0.07}] [expr {-$hw - 0.2}]
+        }
+    }
+}
+
+# Tap ring of width ringWidth with a contact strip along its middle
+proc ring {tap contact x0 y0 x1 y1} {
+    global ringWidth
+    set w $ringWidth
+    foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0 + $w}]  $x0 [expr {$y1 - $w}] $x1 $y1 \
+                            $x0 $y0 [expr {$x0 + $w}] $y1  [expr {$x1 - $w}] $y0 $x1 $y1] {
+        rect $tap $a $b $c $d
+        rect metal1 $a $b $c $d
+        rect $contact [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
+    }
+}
+
+# Metal stack of a bus, vias everywhere metal2 is drawn
+proc bus {x0 y0 x1 y1} {
+    foreach layer {metal2 metal3 metal4 metal5 metal6} { rect $layer $x0 $y0 $x1 $y1 }
+    foreach {via inset} {via2 0.1 via3 0.1 via4 0.1 via5 0.45} {
+        rect $via [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    }
+}
+
+load escal_zq_esd
+tech unlock *
+snap internal
+units microns
+
+set diodeOptions {guard 0 topc 1 botc 1 viagate 0}
+set primaryN [device sg13_lv_nmos w 2 l 0.13 nf 80 {*}$diodeOptions]
+set primaryP [device sg13_lv_pmos w 2 l 0.3 nf 80 {*}$diodeOptions]
+set secondaryN [device sg13_lv_nmos w 1 l 0.13 nf 4 {*}$diodeOptions]
+set secondaryP [device sg13_lv_pmos w 1 l 0.3 nf 4 {*}$diodeOptions]
+set strip [device rppd w 2 l 3.8 bar 0 guard 0]
+
+# Plan: primary diodes either side of the ZQ bus, NMOS row below and PMOS
+# row above, then the strip and the secondary diodes on the right
+set middle [expr {($busLow + $busHigh) / 2}]
+set yN 0.0
+set yP [expr {2 * $middle}]
+set busIn $busLow
+set ringHalf [expr {27.66 + 1.2 + $ringWidth}]
+set ringNear [expr {$busIn + 1.0}]
+set ringFar [expr {$railIn + 1.6}]
+set xStrip [expr {$ringHalf + 3.0}]
+set xSecondary [expr {$xStrip + 6.0}]
+set secondaryHalf [expr {1.82 + 1.2 + $ringWidth}]
+set xLeft [expr {-$ringHalf - 1.0}]
+set xRight [expr {$xSecondary + $secondaryHalf + 1.0}]
+
+foreach {name y0 dir tap contact rail} [list n $yN 1 psd psc VSS p $yP -1 nsd nsc VDD] {
+    row $y0 $dir
+
+    # Rail with its label
+    band metal2 $xLeft $xRight [expr {-$railIn}] [expr {-$railIn - $railWidth}]
+    box values $xLeft [expr {min([y -$railIn], [y [expr {-$railIn - $railWidth}]])}] $xRight \
+        [expr {max([y -$railIn], [y [expr {-$railIn - $railWidth}]])}]
+    set railBox [box values]
+    bus {*}$railBox
+    box values [expr {$xRight - 1.0}] [lindex $railBox 1] $xRight [lindex $railBox 3]
+    label $rail c metal6
+
+    # Primary and secondary diodes, each in its ring on the rail
+    foreach {x0 x1} [list -$ringHalf $ringHalf [expr {$xSecondary - $secondaryHalf}] [expr {$xSecondary + $secondaryHalf}]] {
+        ring $tap $contact $x0 [expr {min([y $ringNear], [y -$ringFar])}] $x1 [expr {max([y $ringNear], [y -$ringFar])}]
+        band via1 [expr {$x0 + 0.1}] [expr {$x1 - 0.1}] [expr {-$ringFar + 0.2}] [expr {-$ringFar + 0.6}]
+    }
+    if {$name eq "n"} {
+        diode 0 $primaryN 80 0.51 1.0 $busIn
+        diode $xSecondary $secondaryN 4 0.51 0.5 $busIn
+    } else {
+        diode 0 $primaryP 80 0.68 1.0 $busIn
+        diode $xSecondary $secondaryP 4 0.68 0.5 $busIn
+    }
+}
+
+# N-well over the PMOS row
+rect nwell [expr {-$ringHalf - 0.5}] [expr {$yP - $ringNear - 0.5}] [expr {$xSecondary + $secondaryHalf + 0.5}] \
+    [expr {$yP + $ringFar + 0.5}]
+
+# ZQ bus between the rows: 12 um on every metal from the pin to the drains
+bus $xLeft $busLow [expr {$ringHalf + 0.5}] $busHigh
+box values $xLeft $busLow [expr {$xLeft + 1.0}] $busHigh
+label ZQ c metal6
+
+# 500 ohm strip from the ZQ bus to the ZQI bar of the secondary drains
+place $strip $xStrip $middle
+set stripEnd 2.14
+rect metal2 [expr {$ringHalf + 0.5}] [expr {$middle - $stripEnd + 0.185}] [expr {$xStrip + 0.93}] \
+    [expr {$middle - $stripEnd - 0.885}]
+set zqiLeft [expr {$xSecondary - 1.6}]
+set zqiRight [expr {$xSecondary + 1.6}]
+rect metal2 [expr {$xStrip - 0.93}] [expr {$middle + $stripEnd - 0.185}] $zqiLeft [expr {$middle + $stripEnd + 0.885}]
+rect metal2 $zqiLeft $busLow $zqiRight $busHigh
+box values $zqiLeft [expr {$middle - 1.0}] $zqiRight [expr {$middle + 1.0}]
+label ZQI c metal2
+
+select top cell
+drc catchup
+puts "magic_drc_count = [drc list count total]"
+file mkdir build/gds
+gds write build/gds/escal_zq_esd.gds
+quit -noprompt
