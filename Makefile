@@ -55,6 +55,8 @@ DRAWN := escal_out
 PORTS_escal_out := PAD PUG0 PUG1 PUG2 PUG3 PUG4 PUG5 PDG0 PDG1 PDG2 PDG3 PDG4 PDG5 VDD VSS
 DRAWN += escal_zq_esd
 PORTS_escal_zq_esd := ZQ ZQI VDD VSS
+DRAWN += escal_zq_mux
+PORTS_escal_zq_mux := ZQI MID VREF SEL_PU SELB GRN GRP INP INN VDD VSS
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
