@@ -76,10 +76,16 @@ build/pex/%.spice: build/gds/%.gds layout/extract.tcl
 	CELL=$* PORTS="$(PORTS_$*)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl | grep -E '^pex_'
 	@test -s $@
 
-layout-picture: doc/escal_out_layout.png
+layout-picture: doc/escal_out_layout.png doc/escal_zq_esd_layout.png doc/escal_zq_mux_layout.png
 
 doc/escal_out_layout.png: build/gds/escal_out.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+doc/escal_zq_esd_layout.png: build/gds/escal_zq_esd.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 1480 700
+
+doc/escal_zq_mux_layout.png: build/gds/escal_zq_mux.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 1200 880
 
 build: netlists generated rtl stimuli layout pex
 
