@@ -154,6 +154,54 @@ the rules that a drawn pad meets first, each with no error in the run above:
 | Mn.e, Mn.f | the same on Metal2 to Metal5 (M2.e to M5.f) | back end | 0 |
 | TM2.bR | TopMetal2 space, recommended | back end | 0 |
 
+### ZQ protection and comparator input mux
+
+The ZQ pin reaches the comparator through escal_zq_esd (primary diodes, the
+500 ohm strip and the secondary diodes) and escal_zq_mux (the pass gates onto
+INP and INN, the strips on MID and VREF and their 2 pF caps). Both are drawn
+by their own Magic scripts, `layout/escal_zq_esd.tcl` and
+`layout/escal_zq_mux.tcl`, and the benches simulate them extracted. Figures
+from `signoff run signoff/escal_zq_esd.toml` and `signoff run
+signoff/escal_zq_mux.toml`, extracted layout:
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| escal_zq_esd area | | 74.1 x 35.0 um (2595 um2) | | |
+| escal_zq_esd DRC errors, LVS | 0, match | 0, match | | |
+| ZQI peak, 1 kV HBM into ZQ with the rails held (V) | at most 3.8, our own | 2.09 | 1.99 | 2.14 |
+| escal_zq_mux area | | 80.0 x 58.6 um (4688 um2) | | |
+| escal_zq_mux DRC errors, LVS | 0, match | 0, match | | |
+| MID to INP and VREF to INN on-resistance (ohm) | at most 2300, our own | 729 | 1999 | 557 |
+| difference between the INP and INN paths (ohm) | | 0 | 0 | 0.03 |
+
+![escal_zq_esd layout](doc/escal_zq_esd_layout.png)
+
+In escal_zq_esd the NMOS primary diode sits below the ZQ bus and the PMOS one
+above it, each in its guard ring on its rail, as in escal_out. The strip and
+the secondary diodes, again in rings, sit to the right. The ZQ bus is 12 um
+wide on Metal2 to TopMetal1, and the 41 drain columns of each diode give
+12.3 um of Metal1 and Metal2, so the path meets the minimum widths of Table 2
+in the M0S8 Active ESD Design Rules (Section B1). Of the cut counts of Table 3 the path has
+205 Via1, 3150 each of Via2 to Via4 and 923 TopVia1 cuts, but only 246
+contacts on the drain side of each diode, where the table asks for 400. The
+diodes as drawn (160 um in 2 um fingers) hold no more, and the open item is
+in `signoff/pending`.
+
+![escal_zq_mux layout](doc/escal_zq_mux_layout.png)
+
+escal_zq_mux is mirrored about its centre: the INP half on the left and the
+INN half on the right, with the caps below the VSS rail. From the centre out,
+each half has the PMOS and NMOS gate of the MID path (INN's on gate) and those
+of the ZQI path (INN's off gate, its gates tied to their rings), each in its
+own ring, then its strip, whose near end reaches the cap's top plate on
+TopMetal1. The source and output lines run on Metal3 over the row and the
+gate lines below it, so both inputs see the same gates, strips, caps and
+wiring. A calibration at tt on the extracted blocks (`signoff sim
+signoff/escal.toml calibration --corner tt --samples 0`, 2.8 min) gave codes
+19 / 19 and 41.05 / 40.33 ohm, as with the schematics, and the hbm bench at
+slow_hot (`signoff sim signoff/escal.toml hbm --corner slow_hot --samples 0`,
+1.0 min) gave 1.68 V on the ZQ rail and 2.49 V at the comparator input.
+
 ### Run times
 
 From the CI run that made the results above (`.ci/run` on a fresh clone with
@@ -216,12 +264,12 @@ in `signoff/pending`, which CI prints.
 | `model/` | the real-number model of the pad and its wrapper with the controller behind the IP's ports, its parameter fit, the record of its codes, its parameters at each corner and its edges across loads |
 | `flow/` | the controller's ORFS configuration, its SDC, the flow's hooks and `run.sh` |
 | `benches/` | ngspice decks, the d_cosim wrapper subcircuit, the controller's reset test and its self-checking bench around the model |
-| `layout/` | the Magic script that draws escal_out, our extraction, and the KLayout scripts for the EXTBlock layer and the picture |
+| `layout/` | the Magic scripts that draw escal_out, escal_zq_esd and escal_zq_mux, our extraction, and the KLayout scripts for the EXTBlock layer and the pictures |
 | `tools/` | measurement scripts (impedance, eye, PRBS7, live-code changes, drift) and the scripts that type out regular circuits |
 | `tests/` | tcltest checks of the measurement scripts and the model's fit, their cases, and the planted faults |
 | `signoff/` | the locked limits, the project's configurations and the list of open items |
 | `corners/` | the crossings of the specification's ranges (`make crossings`), the plot benches (`make plots`) and the model's load comparison (`make model-loads`) |
-| `doc/` | datasheet, design review, design failures, the corner study, the plots and their script, the layout picture |
+| `doc/` | datasheet, design review, design failures, the corner study, the plots and their script, the layout pictures |
 
 Some circuit files are typed out by a script, which is committed beside
 them: `escal_out.spice` (`tools/gen_out.tcl`), `escal_zq.spice`
@@ -229,7 +277,7 @@ them: `escal_out.spice` (`tools/gen_out.tcl`), `escal_zq.spice`
 (`tools/gen_leaf.tcl`) and `escal_cmp.sch` (`tools/gen_cmp.py`). The
 Makefile regenerates the two SPICE levels. The clamp schematic was typed out
 once by a script that is not kept, and is edited as a schematic since.
-The layout picture `doc/escal_out_layout.png` is made from the built GDS by
+The layout pictures `doc/*_layout.png` are made from the built GDS by
 `make layout-picture` (`layout/picture.py`). `model/codes.txt` and
 `model/params/*.txt` are written by `make model-codes` (`model/record.tcl`
 from the model bench's runs), `model/loads.txt` by `make model-loads`
