@@ -176,7 +176,7 @@ Rail vias over the mux caps' bottom plate
 
 In the first drawing of escal_zq_mux the caps' Metal5 bottom plates reach
 into the VSS rail, which had Via4 across its whole width, and Magic's check
-found rows of Via4 cuts on the plates (MIM.i, magic_drc_count = 2). The rail's Via4 now stops 1.2 um
-short of its lower edge, and the plates still join the rail on Metal5
-(``make layout``, then ``signoff run signoff/escal_zq_mux.toml``, no DRC
-error).
+found rows of Via4 cuts on the plates (MIM.i, two errors). The rail's Via4
+now stops 1.2 um short of its lower edge, and the plates still join the rail
+on Metal5 (``make layout``, then ``signoff run signoff/escal_zq_mux.toml``,
+no DRC error).
