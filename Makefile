@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 LEAVES := escal_pu_unit escal_pd_unit escal_pu_half escal_pd_half escal_pu_rep escal_pd_rep \
-          escal_pd_rep_half escal_predrv escal_rx escal_clamp escal_esd_primary escal_zq_esd escal_zq_mux escal_cmp
+          escal_pd_rep_half escal_predrv escal_rx escal_clamp escal_esd_primary escal_zq_esd escal_zq_mux escal_cmp_pair
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 GENERATED := circuits/escal_out.spice circuits/escal_zq.spice
 STIMULI := build/stim/prbs7_800.spice build/stim/prbs7_1200.spice
@@ -57,6 +57,8 @@ DRAWN += escal_zq_esd
 PORTS_escal_zq_esd := ZQ ZQI VDD VSS
 DRAWN += escal_zq_mux
 PORTS_escal_zq_mux := ZQI MID VREF SEL_PU SELB GRN GRP INP INN VDD VSS
+DRAWN += escal_cmp_pair
+PORTS_escal_cmp_pair := INP INN XM XP TAIL VSS
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -76,7 +78,8 @@ build/pex/%.spice: build/gds/%.gds layout/extract.tcl
 	CELL=$* PORTS="$(PORTS_$*)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl | grep -E '^pex_'
 	@test -s $@
 
-layout-picture: doc/escal_out_layout.png doc/escal_zq_esd_layout.png doc/escal_zq_mux_layout.png
+layout-picture: doc/escal_out_layout.png doc/escal_zq_esd_layout.png doc/escal_zq_mux_layout.png \
+                doc/escal_cmp_pair_layout.png
 
 doc/escal_out_layout.png: build/gds/escal_out.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
@@ -86,6 +89,9 @@ doc/escal_zq_esd_layout.png: build/gds/escal_zq_esd.gds layout/picture.py
 
 doc/escal_zq_mux_layout.png: build/gds/escal_zq_mux.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@ 1200 880
+
+doc/escal_cmp_pair_layout.png: build/gds/escal_cmp_pair.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 1600 320
 
 build: netlists generated rtl stimuli layout pex
 

@@ -1,5 +1,6 @@
 ESCAL model fit: comparator trip point through the ZQ and MID paths, VREF stepped past each input
 .include $ROOT/circuits/escal_zq.spice
+.include $ROOT/circuits/escal_cmp.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * The stepped VREF source (vrefs), SEL_PU and the trial codes come from

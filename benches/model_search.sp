@@ -1,5 +1,6 @@
 ESCAL model check: transistor calibration on the replicas, comparator and controller
 .include $ROOT/circuits/escal_zq.spice
+.include $ROOT/circuits/escal_cmp.spice
 .include $ROOT/benches/escal_ctrl_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

@@ -12,7 +12,8 @@ ESCAL recalibration across a supply step: power-up codes, supply to the other en
 .include $ROOT/build/netlist/escal_esd_primary.spice
 .include $ROOT/build/netlist/escal_zq_esd.spice
 .include $ROOT/build/netlist/escal_zq_mux.spice
-.include $ROOT/build/netlist/escal_cmp.spice
+.include $ROOT/build/netlist/escal_cmp_pair.spice
+.include $ROOT/circuits/escal_cmp.spice
 .include $ROOT/circuits/escal_out.spice
 .include $ROOT/circuits/escal_zq.spice
 .include $ROOT/circuits/escal_pad.spice
