@@ -180,3 +180,14 @@ found rows of Via4 cuts on the plates (MIM.i, two errors). The rail's Via4
 now stops 1.2 um short of its lower edge, and the plates still join the rail
 on Metal5 (``make layout``, then ``signoff run signoff/escal_zq_mux.toml``,
 no DRC error).
+
+Input pair wiring heavier on INN
+--------------------------------
+
+The first drawing of escal_cmp_pair ran the INP gate line next to the row and
+the INN line outside it, next to the VSS rail, and likewise the XM line next
+to TAIL. The extraction gave INN about 2 fF more wiring capacitance than INP
+and XM about 5 fF more towards TAIL than XP, against our own limit of 1 fF on
+the inputs. Both pairs of lines now change places at the middle of the row,
+where the units of M1 and M2 change places too, and the difference is 0.11 fF
+at every corner (``signoff run signoff/escal_cmp_pair.toml``, extracted).

@@ -202,6 +202,27 @@ signoff/escal.toml calibration --corner tt --samples 0`, 2.8 min) gave codes
 slow_hot (`signoff sim signoff/escal.toml hbm --corner slow_hot --samples 0`,
 1.0 min) gave 1.68 V on the ZQ rail and 2.49 V at the comparator input.
 
+### Comparator input pair
+
+The StrongARM's input pair (M1 and M2, 48 um by 1 um in 16 fingers each) is
+its own leaf, escal_cmp_pair, drawn by `layout/escal_cmp_pair.tcl`. It is a
+row of eight units of four fingers, A B B A B A A B, with a dummy unit at each
+end, all in one substrate ring on the VSS rail. The sources run up to the
+TAIL line and the drains to the XM and XP lines over the row, and the gates
+drop to the INP and INN lines below it. The right half of the row is the
+left half with M1 and M2 exchanged, so both pairs of lines change places at
+the middle, and each input sees the same neighbours along the whole row.
+Figures from `signoff run signoff/escal_cmp_pair.toml`, extracted layout:
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| area | | 82.2 x 14.5 um (1192 um2) | | |
+| DRC errors, LVS | 0, match | 0, match | | |
+| INP input capacitance at the start of a decision, 10 MHz (fF) | | 405.57 | 355.06 | 432.09 |
+| difference between INP and INN input capacitance (fF) | at most 1, our own | 0.11 | 0.11 | 0.11 |
+
+![escal_cmp_pair layout](doc/escal_cmp_pair_layout.png)
+
 ### Run times
 
 From the CI run that made the results above (`.ci/run` on a fresh clone with
@@ -264,7 +285,7 @@ in `signoff/pending`, which CI prints.
 | `model/` | the real-number model of the pad and its wrapper with the controller behind the IP's ports, its parameter fit, the record of its codes, its parameters at each corner and its edges across loads |
 | `flow/` | the controller's ORFS configuration, its SDC, the flow's hooks and `run.sh` |
 | `benches/` | ngspice decks, the d_cosim wrapper subcircuit, the controller's reset test and its self-checking bench around the model |
-| `layout/` | the Magic scripts that draw escal_out, escal_zq_esd and escal_zq_mux, our extraction, and the KLayout scripts for the EXTBlock layer and the pictures |
+| `layout/` | the Magic scripts that draw escal_out, escal_zq_esd, escal_zq_mux and escal_cmp_pair, our extraction, and the KLayout scripts for the EXTBlock layer and the pictures |
 | `tools/` | measurement scripts (impedance, eye, PRBS7, live-code changes, drift) and the scripts that type out regular circuits |
 | `tests/` | tcltest checks of the measurement scripts and the model's fit, their cases, and the planted faults |
 | `signoff/` | the locked limits, the project's configurations and the list of open items |
@@ -273,9 +294,10 @@ in `signoff/pending`, which CI prints.
 
 Some circuit files are typed out by a script, which is committed beside
 them: `escal_out.spice` (`tools/gen_out.tcl`), `escal_zq.spice`
-(`tools/gen_zq.tcl`), the driver, replica and pre-driver schematics
-(`tools/gen_leaf.tcl`) and `escal_cmp.sch` (`tools/gen_cmp.py`). The
-Makefile regenerates the two SPICE levels. The clamp schematic was typed out
+(`tools/gen_zq.tcl`) and the driver, replica and pre-driver schematics
+(`tools/gen_leaf.tcl`). The Makefile regenerates the two SPICE levels. The
+comparator is written by hand as the SPICE level `escal_cmp.spice` around
+its input pair, the leaf `escal_cmp_pair.sch`. The clamp schematic was typed out
 once by a script that is not kept, and is edited as a schematic since.
 The layout pictures `doc/*_layout.png` are made from the built GDS by
 `make layout-picture` (`layout/picture.py`). `model/codes.txt` and
