@@ -52,7 +52,11 @@ from its schematic: source "extracted stage" in the table. The model rows
 compare the real-number model in Icarus with the same transistors, the
 controller rows are Icarus runs, and the flow rows come from OpenROAD's routed
 controller. `doc/datasheet.rst` gives every row with its worst corner and
-margin, the area and the plots.
+margin, the area and the plots. The ZQ protection, the comparator input mux
+and the comparator's input pair have been drawn since that run, and the
+benches now simulate them extracted as well. Their own figures, and the
+calibration and HBM runs made on them so far, are under the layout sections
+below.
 
 | Row | Limit | tt | slow | fast | slow_hot | fast_cold | Source |
 |---|---|---|---|---|---|---|---|
