@@ -200,11 +200,22 @@ of the ZQI path (INN's off gate, its gates tied to their rings), each in its
 own ring, then its strip, whose near end reaches the cap's top plate on
 TopMetal1. The source and output lines run on Metal3 over the row and the
 gate lines below it, so both inputs see the same gates, strips, caps and
-wiring. A calibration at tt on the extracted blocks (`signoff sim
-signoff/escal.toml calibration --corner tt --samples 0`, 2.8 min) gave codes
-19 / 19 and 41.05 / 40.33 ohm, as with the schematics, and the hbm bench at
-slow_hot (`signoff sim signoff/escal.toml hbm --corner slow_hot --samples 0`,
-1.0 min) gave 1.68 V on the ZQ rail and 2.49 V at the comparator input.
+wiring.
+
+With these blocks and the comparator's input pair extracted, single bench
+runs (`signoff sim signoff/escal.toml BENCH --corner CORNER --samples 0`)
+gave:
+
+| Bench, corner | Figures | Time |
+|---|---|---|
+| calibration, tt | codes 19 / 19, 41.05 / 40.33 ohm, as with the schematics | 2.8 min |
+| hbm, slow_hot | ZQ rail 1.68 V, comparator input 2.49 V (escal_zq_esd drawn, the pair not yet) | 1.0 min |
+| recalibration, slow | 40.39 / 40.06 ohm after the supply step, no live-code change while OE is high | 6.6 min |
+| model, tt | codes 19 / 19, model against transistors 0.035 %, edges 7.91 % | 4.3 min |
+
+The model bench's comparator offsets moved with the layouts, from 1.04 mV
+(ZQ path) and 1.38 mV (MID path) on the schematics to 0.04 and 0.38 mV, so
+`model/params/*.txt` waits for the next `make model-codes`.
 
 ### Comparator input pair
 
