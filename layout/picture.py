@@ -1,4 +1,5 @@
-# Renders a drawn block's GDS to a PNG for the documentation, 2400 by 520 pixels unless given
+# Renders a drawn block's GDS to a PNG for the documentation, 2400 by 520
+# pixels unless a size is given
 import sys
 import klayout.lay as lay
 
@@ -11,8 +12,9 @@ view.set_config("text-visible", "true")
 view.load_layout(gds, True)
 view.max_hier()
 
-# Metal above metal2 hides the devices, so only the lower layers are shown
-shown = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (31, 0), (128, 0), (19, 0)}
+# Metal above metal2 hides the devices, so only the lower layers and the
+# MIM caps are shown
+shown = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (31, 0), (128, 0), (19, 0), (36, 0)}
 layer = view.begin_layers()
 while not layer.at_end():
     props = layer.current()

@@ -52,7 +52,11 @@ from its schematic: source "extracted stage" in the table. The model rows
 compare the real-number model in Icarus with the same transistors, the
 controller rows are Icarus runs, and the flow rows come from OpenROAD's routed
 controller. `doc/datasheet.rst` gives every row with its worst corner and
-margin, the area and the plots.
+margin, the area and the plots. The ZQ protection, the comparator input mux
+and the comparator's input pair have been drawn since that run, and the
+benches now simulate them extracted as well. Their own figures, and the
+calibration and HBM runs made on them so far, are under the layout sections
+below.
 
 | Row | Limit | tt | slow | fast | slow_hot | fast_cold | Source |
 |---|---|---|---|---|---|---|---|
@@ -200,6 +204,86 @@ with the corner. With the drawn replicas the calibration at tt ended at codes
 41.84 / 41.44 ohm (2.8 min), as before (`signoff sim signoff/escal.toml
 calibration --corner tt,slow --samples 0 -j 2`).
 
+### ZQ protection and comparator input mux
+
+The ZQ pin reaches the comparator through escal_zq_esd (primary diodes, the
+500 ohm strip and the secondary diodes) and escal_zq_mux (the pass gates onto
+INP and INN, the strips on MID and VREF and their 2 pF caps). Both are drawn
+by their own Magic scripts, `layout/escal_zq_esd.tcl` and
+`layout/escal_zq_mux.tcl`, and the benches simulate them extracted. Figures
+from `signoff run signoff/escal_zq_esd.toml` and `signoff run
+signoff/escal_zq_mux.toml`, extracted layout:
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| escal_zq_esd area | | 74.1 x 35.0 um (2595 um2) | | |
+| escal_zq_esd DRC errors, LVS | 0, match | 0, match | | |
+| ZQI peak, 1 kV HBM into ZQ with the rails held (V) | at most 3.8, our own | 2.09 | 1.99 | 2.14 |
+| escal_zq_mux area | | 80.0 x 58.6 um (4688 um2) | | |
+| escal_zq_mux DRC errors, LVS | 0, match | 0, match | | |
+| MID to INP and VREF to INN on-resistance (ohm) | at most 2300, our own | 729 | 1999 | 557 |
+| difference between the INP and INN paths (ohm) | | 0 | 0 | 0.03 |
+
+![escal_zq_esd layout](doc/escal_zq_esd_layout.png)
+
+In escal_zq_esd the NMOS primary diode sits below the ZQ bus and the PMOS one
+above it, each in its guard ring on its rail, as in escal_out. The strip and
+the secondary diodes, again in rings, sit to the right. The ZQ bus is 12 um
+wide on Metal2 to TopMetal1, and the 41 drain columns of each diode give
+12.3 um of Metal1 and Metal2, so the path meets the minimum widths of Table 2
+in the M0S8 Active ESD Design Rules (Section B1). Of the cut counts of Table 3 the path has
+205 Via1, 3150 each of Via2 to Via4 and 923 TopVia1 cuts, but only 246
+contacts on the drain side of each diode, where the table asks for 400. The
+diodes as drawn (160 um in 2 um fingers) hold no more, and the open item is
+in `signoff/pending`.
+
+![escal_zq_mux layout](doc/escal_zq_mux_layout.png)
+
+escal_zq_mux is mirrored about its centre: the INP half on the left and the
+INN half on the right, with the caps below the VSS rail. From the centre out,
+each half has the PMOS and NMOS gate of the MID path (INN's on gate) and those
+of the ZQI path (INN's off gate, its gates tied to their rings), each in its
+own ring, then its strip, whose near end reaches the cap's top plate on
+TopMetal1. The source and output lines run on Metal3 over the row and the
+gate lines below it, so both inputs see the same gates, strips, caps and
+wiring.
+
+With these blocks and the comparator's input pair extracted, single bench
+runs (`signoff sim signoff/escal.toml BENCH --corner CORNER --samples 0`)
+gave:
+
+| Bench, corner | Figures | Time |
+|---|---|---|
+| calibration, tt | codes 19 / 19, 41.05 / 40.33 ohm, as with the schematics | 2.8 min |
+| hbm, slow_hot | ZQ rail 1.68 V, comparator input 2.49 V (escal_zq_esd drawn, the pair not yet) | 1.0 min |
+| recalibration, slow | 40.39 / 40.06 ohm after the supply step, no live-code change while OE is high | 6.6 min |
+| model, tt | codes 19 / 19, model against transistors 0.035 %, edges 7.91 % | 4.3 min |
+
+The model bench's comparator offsets moved with the layouts, from 1.04 mV
+(ZQ path) and 1.38 mV (MID path) on the schematics to 0.04 and 0.38 mV, so
+`model/params/*.txt` waits for the next `make model-codes`.
+
+### Comparator input pair
+
+The StrongARM's input pair (M1 and M2, 48 um by 1 um in 16 fingers each) is
+its own leaf, escal_cmp_pair, drawn by `layout/escal_cmp_pair.tcl`. It is a
+row of eight units of four fingers, A B B A B A A B, with a dummy unit at each
+end, all in one substrate ring on the VSS rail. The sources run up to the
+TAIL line and the drains to the XM and XP lines over the row, and the gates
+drop to the INP and INN lines below it. The right half of the row is the
+left half with M1 and M2 exchanged, so both pairs of lines change places at
+the middle, and each input sees the same neighbours along the whole row.
+Figures from `signoff run signoff/escal_cmp_pair.toml`, extracted layout:
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| area | | 82.2 x 14.5 um (1192 um2) | | |
+| DRC errors, LVS | 0, match | 0, match | | |
+| INP input capacitance at the start of a decision, 10 MHz (fF) | | 405.57 | 355.06 | 432.09 |
+| difference between INP and INN input capacitance (fF) | at most 1, our own | 0.11 | 0.11 | 0.11 |
+
+![escal_cmp_pair layout](doc/escal_cmp_pair_layout.png)
+
 ### Run times
 
 From the CI run that made the results above (`.ci/run` on a fresh clone with
@@ -263,11 +347,13 @@ in `signoff/pending`, which CI prints.
 | `flow/` | the controller's ORFS configuration, its SDC, the flow's hooks and `run.sh` |
 | `benches/` | ngspice decks, the d_cosim wrapper subcircuit, the controller's reset test and its self-checking bench around the model |
 | `layout/` | the Magic scripts that draw escal_out and escal_zq_rep, our extraction, and the KLayout scripts for the EXTBlock layer and the picture |
+
+| `layout/` | the Magic scripts that draw escal_out, escal_zq_esd, escal_zq_mux and escal_cmp_pair, our extraction, and the KLayout scripts for the EXTBlock layer and the pictures |
 | `tools/` | measurement scripts (impedance, eye, PRBS7, live-code changes, drift) and the scripts that type out regular circuits |
 | `tests/` | tcltest checks of the measurement scripts and the model's fit, their cases, and the planted faults |
 | `signoff/` | the locked limits, the project's configurations and the list of open items |
 | `corners/` | the crossings of the specification's ranges (`make crossings`), the plot benches (`make plots`) and the model's load comparison (`make model-loads`) |
-| `doc/` | datasheet, design review, design failures, the corner study, the plots and their script, the layout picture |
+| `doc/` | datasheet, design review, design failures, the corner study, the plots and their script, the layout pictures |
 
 Some circuit files are typed out by a script, which is committed beside
 them: `escal_out.spice` (`tools/gen_out.tcl`), `escal_zq.spice`
@@ -277,6 +363,14 @@ Makefile regenerates the three SPICE levels. The clamp schematic was typed out
 once by a script that is not kept, and is edited as a schematic since.
 The layout pictures `doc/escal_out_layout.png` and `doc/escal_zq_rep_layout.png`
 are made from the built GDS by `make layout-picture` (`layout/picture.py`). `model/codes.txt` and
+
+(`tools/gen_zq.tcl`) and the driver, replica and pre-driver schematics
+(`tools/gen_leaf.tcl`). The Makefile regenerates the two SPICE levels. The
+comparator is written by hand as the SPICE level `escal_cmp.spice` around
+its input pair, the leaf `escal_cmp_pair.sch`. The clamp schematic was typed out
+once by a script that is not kept, and is edited as a schematic since.
+The layout pictures `doc/*_layout.png` are made from the built GDS by
+`make layout-picture` (`layout/picture.py`). `model/codes.txt` and
 `model/params/*.txt` are written by `make model-codes` (`model/record.tcl`
 from the model bench's runs), `model/loads.txt` by `make model-loads`
 (`model/record_loads.tcl`), `doc/drift.txt` by `make drift`
