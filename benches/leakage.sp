@@ -40,7 +40,7 @@ xdload dload dout vdd 0 sg13g2_buf_1
 vie ies 0 pwl(0 0 15u 0 {15u+1n} {vdd})
 xtie ies ie 0 rppd w=0.5e-6 l=4.5e-6 b=0
 
-.save v(pad) v(vdd) v(dout) i(vsup) i(vpad) @n.xdut.xclamp.xmclamp.nsg13_lv_nmos[ids]
+.save v(pad) v(vdd) v(dout) i(vsup) i(vpad) i(v.xdut.vclamp)
 
 .control
 tran 10n 20u
@@ -69,7 +69,7 @@ meas tran pad_mid avg i(vpad) from=14u to=15u
 meas tran supply_rx avg i(vsup) from=19u to=20u
 meas tran dout_off find v(dout) at=15u
 meas tran mid_level find v(pad) at=15u
-meas tran clamp_low avg @n.xdut.xclamp.xmclamp.nsg13_lv_nmos[ids] from=4u to=5u
+meas tran clamp_low avg i(v.xdut.vclamp) from=4u to=5u
 meas tran pad_level find v(pad) at=10u
 meas tran supply_level find v(vdd) at=10u
 if tend < 19.99u | supply_mid = -1 | pad_mid = -1 | supply_rx = -1 | dout_off = -1 | abs(mid_level - supply_level / 2) > 0.01 | supply_low = -1 | pad_low = -1 | supply_high = -1 | pad_high = -1 | clamp_low = -1 | supply_level < 1 | pad_level < 0.99 * supply_level

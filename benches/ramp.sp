@@ -34,9 +34,11 @@ xtpd3 pd3 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
 xtpd4 pd4 0 0 rppd w=0.5e-6 l=4.5e-6 b=0
 xdload dload dout vdd 0 sg13g2_buf_1
 
-* The channel current of the clamp NMOS alone, because the supply current
-* also charges the pad and detector capacitance.
-.save v(vdd) @n.xdut.xclamp.xmclamp.nsg13_lv_nmos[ids]
+* The clamp cell's own current, through its probe in escal_pad, because the
+* supply current also charges the pad. It takes the detector's charging
+* current as well (0.7 uA on the 10 us ramp, 71 uA on the 100 ns one), so it
+* errs high.
+.save v(vdd) i(v.xdut.vclamp)
 
 .control
 * The 10 us ramp is the row; the faster ones are figures for the datasheet.
@@ -56,7 +58,7 @@ foreach ramp 10u 3u 1u 100n
   let settled_s = ramp_s + 3u
   tran $&step_s $&stop_s
   let tend = time[length(time) - 1]
-  let clamp = abs(@n.xdut.xclamp.xmclamp.nsg13_lv_nmos[ids])
+  let clamp = abs(i(v.xdut.vclamp))
   let clamp_pk = -1
   let vdd_end = -1
   let clamp_on = 0

@@ -24,11 +24,20 @@ C {lab_pin.sym} 20 -170 0 1 {name=l10 lab=D5}
 C {sg13g2_pr/rppd.sym} 100 -200 0 0 {name=R6 w=0.5e-6 l=60e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -230 0 1 {name=l11 lab=D5}
 C {lab_pin.sym} 100 -170 0 1 {name=l12 lab=DET}
-T {six 31k strips, 185k with C1 for a tau near 1 us} -300 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C1 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+T {six 31k strips, 185k with C1 to C4 for a tau near 1 us} -300 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 1 {name=l13 lab=DET}
 C {lab_pin.sym} 200 -170 0 1 {name=l14 lab=VSS}
-T {5.4 pF} 230 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 280 -200 0 0 {name=C2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 280 -230 0 1 {name=l49 lab=DET}
+C {lab_pin.sym} 280 -170 0 1 {name=l50 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 360 -200 0 0 {name=C3 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 360 -230 0 1 {name=l51 lab=DET}
+C {lab_pin.sym} 360 -170 0 1 {name=l52 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 440 -200 0 0 {name=C4 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 440 -230 0 1 {name=l53 lab=DET}
+C {lab_pin.sym} 440 -170 0 1 {name=l54 lab=VSS}
+T {5.4 pF in four 30 um squares, the largest that the kit draws} 200 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -30 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} -320 0 0 0 {name=l16 lab=DET}

@@ -4,7 +4,11 @@ xpredrv DIN OE PU0 PU1 PU2 PU3 PU4 PD0 PD1 PD2 PD3 PD4
 + PUG0 PUG1 PUG2 PUG3 PUG4 PUG5 PDG0 PDG1 PDG2 PDG3 PDG4 PDG5 VDD VSS escal_predrv
 xout PAD PUG0 PUG1 PUG2 PUG3 PUG4 PUG5 PDG0 PDG1 PDG2 PDG3 PDG4 PDG5 VDDO VSSO escal_out
 xrx PAD DOUT IE VDD VSS escal_rx
-xclamp VDD VSS escal_clamp
+xclamp VDDC VSS escal_clamp
+
+* Clamp current probe for the ramp and leakage benches, because an extracted
+* clamp's devices carry no schematic names
+vclamp VDD VDDC 0
 
 * Rail wiring from the output stage to the clamp, which HBM current crosses.
 * The drawn stage has 0.034 ohm from its primary diodes to its rail pins
