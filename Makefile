@@ -52,7 +52,9 @@ build/stim/prbs7_1200.spice: tools/prbs.tcl
 
 # Drawn blocks, each by its own Magic script, and their ports in schematic order
 DRAWN := escal_out
+DRAWN += escal_clamp
 PORTS_escal_out := PAD PUG0 PUG1 PUG2 PUG3 PUG4 PUG5 PDG0 PDG1 PDG2 PDG3 PDG4 PDG5 VDD VSS
+PORTS_escal_clamp := VDD VSS
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
