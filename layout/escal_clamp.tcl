@@ -94,7 +94,7 @@ foreach {y vddSide} [list $yB -1 $yA 1] {
 }
 bus [lindex $trunkVdd 0] [lindex $vddLow 0] 31.2 [lindex $vddLow 1]
 bus [lindex $trunkVdd 0] [lindex $vddHigh 0] 31.2 [lindex $vddHigh 1]
-bus [lindex $trunkVdd 0] [lindex $vddLow 1] [lindex $trunkVdd 1] [lindex $vddHigh 0]
+bus [lindex $trunkVdd 0] [lindex $vddLow 0] [lindex $trunkVdd 1] [lindex $vddHigh 1]
 bus -34.5 [lindex $vssMiddle 0] [lindex $trunkVss 1] [lindex $vssMiddle 1]
 
 # Substrate ties: a ring round both rows, open on metal1 where the gate
