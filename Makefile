@@ -74,10 +74,13 @@ build/pex/%.spice: build/gds/%.gds layout/extract.tcl
 	CELL=$* PORTS="$(PORTS_$*)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl | grep -E '^pex_'
 	@test -s $@
 
-layout-picture: doc/escal_out_layout.png
+layout-picture: doc/escal_out_layout.png doc/escal_clamp_layout.png
 
 doc/escal_out_layout.png: build/gds/escal_out.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+doc/escal_clamp_layout.png: build/gds/escal_clamp.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 700 1000
 
 build: netlists generated rtl stimuli layout pex
 
@@ -128,7 +131,7 @@ PLOTS_PYTHON ?= python3
 PLOTS_JOBS ?= 2
 PLOTS_CALIBRATION_LOG := build/plots/tt/spec/calibration/tt/run.log
 
-.PHONY: plots
+.PHONY: plots tlp-plot
 
 plots: build layout-picture
 	@$(PLOTS_PYTHON) -c 'import matplotlib' 2>/dev/null || { \
@@ -142,7 +145,15 @@ plots: build layout-picture
 	    FILENAME, pu, pd}' $(PLOTS_CALIBRATION_LOG) > build/plots/codes.spice.new
 	mv build/plots/codes.spice.new build/plots/codes.spice
 	signoff sim $(PLOTS_CONFIG) zcurve --corner tt --samples 0 --out build/plots/zcurve
+	signoff sim signoff/escal_clamp.toml tlp --corner tt,slow,fast --samples 0 --out build/plots/tlp
 	$(PLOTS_PYTHON) doc/plots.py build/plots doc/plots
+
+# The clamp's TLP curve alone, a few seconds
+tlp-plot: netlists layout pex
+	@$(PLOTS_PYTHON) -c 'import matplotlib' 2>/dev/null || { \
+	    echo "make tlp-plot: $(PLOTS_PYTHON) cannot import matplotlib" >&2; exit 1; }
+	signoff sim signoff/escal_clamp.toml tlp --corner tt,slow,fast --samples 0 --out build/plots/tlp
+	$(PLOTS_PYTHON) doc/plots.py build/plots doc/plots tlp
 
 # Model bench at every corner: records whether the model's codes equal the
 # transistors' and keeps each corner's parameters for the controller's bench

@@ -206,16 +206,42 @@ def plot_hbm(runs, output):
     save(figure, output, "hbm_pad.png")
 
 
+# TLP curve of the clamp alone, three corners
+def plot_tlp(runs, output):
+    figure, axes = new_figure()
+    for color, corner in [("C0", "tt"), ("C1", "slow"), ("C2", "fast")]:
+        folder = run_folder(runs, "tlp", "tlp", corner)
+        figures = read_figures(folder / "run.log", ["clamp_v_at_067a"])
+        data = read_data(folder / "tlp.dat", ["current_a", "clamp_v"])
+        axes.plot(data["clamp_v"], data["current_a"], "o-", color=color, markersize=3,
+                  label=f"{corner}, {figures['clamp_v_at_067a']:.2f} V at 0.67 A")
+    axes.axhline(0.67, color="gray", linestyle=":", label="1 kV HBM peak")
+    axes.axhline(1.3, color="gray", linestyle="--", label="2 kV HBM peak")
+    axes.set_xlabel("clamp voltage, mean over 70 to 90 % of the pulse (V)")
+    axes.set_ylabel("pulse current (A)")
+    axes.set_xlim(left=0)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="upper left")
+    axes.set_title("escal_clamp under 100 ns TLP pulses into VDD, unpowered\n"
+                   "extracted layout", fontsize=10)
+    save(figure, output, "tlp.png")
+
+
+PLOTS = {"codes": plot_codes, "eye": plot_eye, "zcode": plot_zcode, "zcurve": plot_zcurve, "hbm": plot_hbm,
+         "tlp": plot_tlp}
+
+
 def main():
-    if len(sys.argv) != 3:
-        fail("usage: python3 doc/plots.py RUNS OUTPUT")
-    runs, output = sys.argv[1:]
+    if len(sys.argv) not in (3, 4):
+        fail("usage: python3 doc/plots.py RUNS OUTPUT [PLOT,...]")
+    runs, output = sys.argv[1:3]
+    names = sys.argv[3].split(",") if len(sys.argv) == 4 else list(PLOTS)
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown:
+        fail(f"no plot named {', '.join(unknown)}")
     Path(output).mkdir(parents=True, exist_ok=True)
-    plot_codes(runs, output)
-    plot_eye(runs, output)
-    plot_zcode(runs, output)
-    plot_zcurve(runs, output)
-    plot_hbm(runs, output)
+    for name in names:
+        PLOTS[name](runs, output)
 
 
 if __name__ == "__main__":
