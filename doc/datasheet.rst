@@ -427,6 +427,8 @@ per micron, not less: an sg13_lv NMOS at ff, 100 C and 1.32 V leaks
 device, not kept). Only a narrower clamp would help. To reach 5 uA it would
 have to be about 320 um wide, and at ss and 100 C that width carries the
 0.67 A of the HBM pulse only at about 3.2 V, above the 3.0 V rail limit.
+Two 2000 um NMOS in series leak less, 6.12 uA in all, but lift the rail at
+slow_hot from 1.54 to 1.76 V (design review, finding 21).
 
 Calibrated codes and impedances at each corner:
 
@@ -801,3 +803,16 @@ review, finding 19).
 .. figure:: escal_out_layout.png
 
    escal_out as drawn by ``layout/escal_out.tcl`` (``make layout-picture``).
+
+.. figure:: plots/tlp.png
+
+   The clamp alone under 100 ns current pulses into VDD, unpowered, with the
+   voltage read as the mean over 70 to 90 % of each pulse (bench tlp of
+   ``signoff/escal_clamp.toml``, extracted clamp, ``make tlp-plot``).
+
+.. figure:: escal_clamp_layout.png
+
+   escal_clamp as drawn by ``layout/escal_clamp.tcl`` (``make
+   layout-picture``): the two rows of 120 clamp fingers between their buses,
+   the inverters and keeper above them, the detector strips at the left and
+   the four capacitor squares at the top.

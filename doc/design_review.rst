@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification, its locked limits and the plan. A second reading of the plan later
 added findings 10 and 11, the corner study and the drawn output stage added
-findings 12 to 18, the datasheet's plots added finding 19, and the model's edges into other
-loads added finding 20. Each finding below names its failing case, how serious it
+findings 12 to 18, the datasheet's plots added finding 19, the model's edges into other
+loads added finding 20, and the trial of a stacked clamp added finding 21. Each finding below names its failing case, how serious it
 is, what was changed, and the run that covers it. Runs are named by their bench
 (``signoff sim signoff/escal.toml BENCH --corner CORNER``) or by their make target.
 
@@ -191,7 +191,18 @@ is, what was changed, and the run that covers it. Runs are named by their bench
        slew-rate-controlled pre-driver of later work.
      - bench model at every corner (``lag_fall_ps``); the rail currents were
        read in a scratch copy of the ``make model-loads`` deck at tt, not kept
-   * - C1
+   * - 21
+     - The leakage stretch goal of 5 uA is missed at fast (9.16 uA), and
+       5.65 uA of it flows through the clamp NMOS.
+     - minor
+     - Tried and not kept: two 2000 um NMOS in series with a three times
+       wider inverter chain gave 6.12 uA, but a rail of 1.76 V and a
+       receiver gate of 2.53 V at slow_hot against 1.54 and 2.39 V for the
+       single device, with 3.3 times its channel width
+       (``doc/failures.rst``). The single 1200 um device stays, and the
+       stretch goal stays open.
+     - benches leakage and ramp at fast and hbm at slow_hot and fast on a
+       scratch copy of the clamp's schematic, not kept
      - Calibration holds only at the temperature where it ran. At a fixed
        code the extracted stage gives 41.8/41.4 ohm at 0 C and 46.4/50.1 ohm
        at 100 C (ss, 1.08 V, codes 22/22), and 39.2/40.3 ohm at 100 C and

@@ -170,3 +170,31 @@ The ramp bench's loop over four ramp times first created the 1 us and
 100 ns figures inside each transient's plot, and ngspice drops such vectors
 when the next analysis makes a new plot. The figures are now created before
 the first analysis, so the last print finds them (bench ramp at fast).
+
+Stacked clamp missed the rail margin
+------------------------------------
+
+The leakage bench at fast gave 9.16 uA against the 5 uA stretch goal, 5.65 uA
+of it through the single 1200 um clamp NMOS. Two sg13_lv NMOS in series, both
+gates on CG, leak about a fifth of one device of the same width at 1.32 V and
+100 C, because the upper one sees body effect and only part of the rail. A
+100 ns, 0.67 A pulse settled at 1.51 V at slow_hot with 2000 um in each
+device, where one 1200 um device gives 1.54 V (scratch TLP deck, schematic),
+so 2000 um each was tried.
+
+With the old inverter chain the rail rose to 2.21 V at slow_hot only 0.2 ns
+into the +1 kV edge, before the chain had lifted the larger gate load. With
+every inverter three times wider (M5 144 um) the early peak fell to 1.76 V at
+slow_hot and 1.40 V at fast, with the receiver gate at 2.53 and 2.18 V. The
+leakage dropped to 6.12 uA (2.95 uA in the clamp cell, inverters included),
+still over the stretch goal, and the ramp current rose from 0.029 to
+0.060 mA. The single device holds the HBM rows with more margin (rail 1.54 V,
+gate 2.39 V at slow_hot) with under a third of the channel width, and both
+meet the 50 uA row, so the single device was kept. The best leakage seen is 6.12 uA, and the
+stretch goal stays open.
+
+The stacked runs were ``signoff sim signoff/escal.toml hbm --corner
+slow_hot`` and ``--corner fast``, ``ramp --corner fast`` and ``leakage
+--corner fast`` on a scratch copy of the clamp's schematic, with the extracted
+output stage. The ramp figures count the whole clamp cell's current, as the
+ramp bench now does.

@@ -154,6 +154,34 @@ the rules that a drawn pad meets first, each with no error in the run above:
 | Mn.e, Mn.f | the same on Metal2 to Metal5 (M2.e to M5.f) | back end | 0 |
 | TM2.bR | TopMetal2 space, recommended | back end | 0 |
 
+### Power clamp
+
+escal_clamp is drawn by `layout/escal_clamp.tcl` on the same generators, and
+the benches simulate it as extracted, like the output stage. It has its own
+configuration, `signoff/escal_clamp.toml`, whose TLP bench drives 100 ns
+current pulses from 0.1 to 1.5 A into VDD with no supply and reads the clamp
+voltage over 70 to 90 % of each pulse. Its row keeps the clamp at 0.67 A
+under 1.8 V, so that PAD, which sits a primary diode and 0.27 V of rail
+wiring higher, stays under the 3.0 V rail limit.
+
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| area | | 96 x 138 um (13248 um2) | `signoff run signoff/escal_clamp.toml` |
+| DRC errors (kit deck) | 0 | 0 | same |
+| LVS | match | match | same |
+| clamp voltage at 0.67 A, TLP (V) | at most 1.8, our own | 1.33 (tt), 1.44 (slow), 1.27 (fast) | same, bench `tlp` |
+| clamp voltage at 1.3 A, TLP (V) | | 1.84 (tt), 2.05 (slow), 1.78 (fast) | same |
+
+![escal_clamp layout](doc/escal_clamp_layout.png)
+
+The clamp NMOS lies in two rows of 120 fingers of 5 um, drains up or down to
+the VDD buses and sources to the VSS bus between the rows, all in a substrate
+ring with a tie strip between the rows. Every bus and trunk is 12 um wide on
+Metal2 to Metal5, which meets the M0S8 integration rules' widths and contact
+counts for a primary ESD path (Section B1, Tables 2 and 3) at the 1.3 A of a
+2 kV pulse. The inverters and the keeper sit above the upper VDD bus, the six
+detector strips at the left and the four capacitor squares at the top.
+
 ### Run times
 
 From the CI run that made the results above (`.ci/run` on a fresh clone with
@@ -194,13 +222,14 @@ needs OpenROAD, Yosys and the OpenROAD flow scripts under `FLOW_HOME`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists, the controller and the output stage's layout and extraction, then runs the calibration at the typical corner and prints the codes and impedances |
+| `make` | builds the netlists, the controller and the layouts and extractions of the output stage and the clamp, then runs the calibration at the typical corner and prints the codes and impedances |
 | `make test` | runs the tcltest checks of the measurement scripts and the model's fit, and `signoff run` on every configuration in `signoff/` |
 | `make flow` | runs the kit's stock OpenROAD flow (ORFS under `FLOW_HOME`) on the controller into `build/flow/` and prints its slack at the slow and fast corners, route violations and cell area (the bench `flow` of `signoff run`) |
 | `make model-codes` | runs the model bench at every corner, writes `model/codes.txt` (model codes against transistor codes) and the model's parameters `model/params/CORNER.txt`, outside CI |
 | `make model-loads` | compares the model's edges with the transistors' across loads at tt, slow and fast and writes `model/loads.txt`, outside CI |
 | `make drift` | holds each corner's calibrated codes and sweeps temperature from 0 to 100 C, writing `doc/drift.txt`, outside CI |
 | `make plots` | makes the datasheet's plots in `doc/plots/` from fresh runs (needs matplotlib), outside CI |
+| `make tlp-plot` | remakes only the clamp's TLP plot `doc/plots/tlp.png`, in seconds |
 | `make crossings`, `make ratio`, `make noise` | the corner studies of `doc/corners.rst`, outside CI |
 
 `signoff run` ends with one verdict line. Only `SIGNOFF PASS` on its last line
@@ -216,12 +245,12 @@ in `signoff/pending`, which CI prints.
 | `model/` | the real-number model of the pad and its wrapper with the controller behind the IP's ports, its parameter fit, the record of its codes, its parameters at each corner and its edges across loads |
 | `flow/` | the controller's ORFS configuration, its SDC, the flow's hooks and `run.sh` |
 | `benches/` | ngspice decks, the d_cosim wrapper subcircuit, the controller's reset test and its self-checking bench around the model |
-| `layout/` | the Magic script that draws escal_out, our extraction, and the KLayout scripts for the EXTBlock layer and the picture |
+| `layout/` | the Magic scripts that draw escal_out and escal_clamp, our extraction, and the KLayout scripts for the EXTBlock layer and the picture |
 | `tools/` | measurement scripts (impedance, eye, PRBS7, live-code changes, drift) and the scripts that type out regular circuits |
 | `tests/` | tcltest checks of the measurement scripts and the model's fit, their cases, and the planted faults |
 | `signoff/` | the locked limits, the project's configurations and the list of open items |
 | `corners/` | the crossings of the specification's ranges (`make crossings`), the plot benches (`make plots`) and the model's load comparison (`make model-loads`) |
-| `doc/` | datasheet, design review, design failures, the corner study, the plots and their script, the layout picture |
+| `doc/` | datasheet, design review, design failures, the corner study, the plots and their script, the layout pictures |
 
 Some circuit files are typed out by a script, which is committed beside
 them: `escal_out.spice` (`tools/gen_out.tcl`), `escal_zq.spice`
@@ -229,7 +258,7 @@ them: `escal_out.spice` (`tools/gen_out.tcl`), `escal_zq.spice`
 (`tools/gen_leaf.tcl`) and `escal_cmp.sch` (`tools/gen_cmp.py`). The
 Makefile regenerates the two SPICE levels. The clamp schematic was typed out
 once by a script that is not kept, and is edited as a schematic since.
-The layout picture `doc/escal_out_layout.png` is made from the built GDS by
+The layout pictures `doc/escal_out_layout.png` and `doc/escal_clamp_layout.png` are made from the built GDS by
 `make layout-picture` (`layout/picture.py`). `model/codes.txt` and
 `model/params/*.txt` are written by `make model-codes` (`model/record.tcl`
 from the model bench's runs), `model/loads.txt` by `make model-loads`
