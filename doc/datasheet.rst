@@ -797,8 +797,10 @@ The same run with a four times shorter time step gave the same swing. After
 500 ns the rail stays below 1.19 V at every corner (fast_cold the highest),
 below the peaks of the first nanoseconds, which set the rows. A detector node
 capacitor, a weak latch and decoupling on VDD each moved or reshaped the
-swing without removing it, and a 1 nF chip rail only slows it (design
-review, finding 19).
+swing without removing it, and a 1 nF chip rail only slows it. A detector
+of twice the time constant removes it, but a 10 us supply ramp then turns the
+clamp on (3.37 mA at fast, a scratch run on the extracted clamp), so the
+swing stays (design review, finding 19).
 
 .. figure:: escal_out_layout.png
 

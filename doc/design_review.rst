@@ -174,10 +174,18 @@ is, what was changed, and the run that covers it. Runs are named by their bench
        1.23 V), a weak PMOS from VDD to N1 gated by N2 (from 900 ns, 0.45 to
        0.97 V), 5 pF or 20 pF of MIM on VDD (starts earlier), 0.2 pF from N1
        to VSS (trigger too slow, rail peak 4.37 V). A 1 nF chip rail still
-       swings (0.56 to 0.90 V up to 1 us), only slower.
+       swings (0.56 to 0.90 V up to 1 us), only slower. The drawn clamp
+       swings alike at tt, 0.48 to 1.08 V after 500 ns from 755 ns, and
+       run to 3 us it stops near 1.3 us and settles at 1.1 V. Tried on the
+       drawn clamp and not kept: twice the detector's time constant (strips
+       of 120 um) releases the clamp once the tail has died away, and the
+       rail then moves at most 3 mV/ns, but a 10 us supply ramp at fast
+       draws 3.37 mA, over the 1 mA row (``doc/failures.rst``).
      - bench hbm at every corner (rail read from each corner's
        ``hbm_pad.dat`` after 500 ns); the trials were scratch copies of the
-       bench with the clamp's inner nodes saved, not kept
+       bench with the clamp's inner nodes saved, not kept; the drawn clamp's
+       trial was a scratch copy of the hbm bench at tt run to 3 us and of the
+       ramp bench at fast, both with the extracted clamp, not kept
    * - 20
      - Both drivers conduct together on each edge. On a falling edge the
        pull-up's gates cross VDD/2 88 ps (fast) to 197 ps (slow_hot) after

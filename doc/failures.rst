@@ -198,3 +198,21 @@ slow_hot`` and ``--corner fast``, ``ramp --corner fast`` and ``leakage
 --corner fast`` on a scratch copy of the clamp's schematic, with the extracted
 output stage. The ramp figures count the whole clamp cell's current, as the
 ramp bench now does.
+
+Clamp release oscillation on the drawn clamp
+--------------------------------------------
+
+The rail's relaxation oscillation in the tail of the +1 kV pulse (design
+review, finding 19) stayed once the clamp was drawn. At tt the extracted
+clamp lets the rail swing between 0.48 and 1.08 V from 755 ns, and a run to
+3 us shows it stopping near 1.3 us, after which the rail settles at 1.1 V.
+The cause is that the detector crosses the first inverter's threshold while
+the pulse still carries some 4 mA, which then lifts the rail and retriggers
+the chain. Twice the detector's time constant (each strip 120 um long, about
+2 us) moves the release to where the tail has died away. The rail then falls
+smoothly to 0.50 V and rises to 0.73 V by 3 us, never faster than 3 mV/ns.
+The same detector, though, lags a 10 us supply ramp by twice as much, and the
+ramp bench at fast drew 3.37 mA against the 1 mA row (0.031 mA with the drawn
+detector), so it was not kept. Both runs were scratch copies with the
+extracted clamp: the hbm bench at tt run to 3 us for the +1 kV pulse, and the
+ramp bench at fast, each with the strips lengthened in the run's netlist.
