@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification, its locked limits and the plan. A second reading of the plan later
 added findings 10 and 11, the corner study and the drawn output stage added
-findings 12 to 18, the datasheet's plots added finding 19, and the model's edges into other
-loads added finding 20. Each finding below names its failing case, how serious it
+findings 12 to 18, the datasheet's plots added finding 19, the model's edges into other
+loads added finding 20, and the trial of a stacked clamp added finding 21. Each finding below names its failing case, how serious it
 is, what was changed, and the run that covers it. Runs are named by their bench
 (``signoff sim signoff/escal.toml BENCH --corner CORNER``) or by their make target.
 
@@ -174,10 +174,18 @@ is, what was changed, and the run that covers it. Runs are named by their bench
        1.23 V), a weak PMOS from VDD to N1 gated by N2 (from 900 ns, 0.45 to
        0.97 V), 5 pF or 20 pF of MIM on VDD (starts earlier), 0.2 pF from N1
        to VSS (trigger too slow, rail peak 4.37 V). A 1 nF chip rail still
-       swings (0.56 to 0.90 V up to 1 us), only slower.
+       swings (0.56 to 0.90 V up to 1 us), only slower. The drawn clamp
+       swings alike at tt, 0.48 to 1.08 V after 500 ns from 755 ns, and
+       run to 3 us it stops near 1.3 us and settles at 1.1 V. Tried on the
+       drawn clamp and not kept: twice the detector's time constant (strips
+       of 120 um) releases the clamp once the tail has died away, and the
+       rail then moves at most 3 mV/ns, but a 10 us supply ramp at fast
+       draws 3.37 mA, over the 1 mA row (``doc/failures.rst``).
      - bench hbm at every corner (rail read from each corner's
        ``hbm_pad.dat`` after 500 ns); the trials were scratch copies of the
-       bench with the clamp's inner nodes saved, not kept
+       bench with the clamp's inner nodes saved, not kept; the drawn clamp's
+       trial was a scratch copy of the hbm bench at tt run to 3 us and of the
+       ramp bench at fast, both with the extracted clamp, not kept
    * - 20
      - Both drivers conduct together on each edge. On a falling edge the
        pull-up's gates cross VDD/2 88 ps (fast) to 197 ps (slow_hot) after
@@ -191,7 +199,18 @@ is, what was changed, and the run that covers it. Runs are named by their bench
        slew-rate-controlled pre-driver of later work.
      - bench model at every corner (``lag_fall_ps``); the rail currents were
        read in a scratch copy of the ``make model-loads`` deck at tt, not kept
-   * - C1
+   * - 21
+     - The leakage stretch goal of 5 uA is missed at fast (9.16 uA), and
+       5.65 uA of it flows through the clamp NMOS.
+     - minor
+     - Tried and not kept: two 2000 um NMOS in series with a three times
+       wider inverter chain gave 6.12 uA, but a rail of 1.76 V and a
+       receiver gate of 2.53 V at slow_hot against 1.54 and 2.39 V for the
+       single device, with 3.3 times its channel width
+       (``doc/failures.rst``). The single 1200 um device stays, and the
+       stretch goal stays open.
+     - benches leakage and ramp at fast and hbm at slow_hot and fast on a
+       scratch copy of the clamp's schematic, not kept
      - Calibration holds only at the temperature where it ran. At a fixed
        code the extracted stage gives 41.8/41.4 ohm at 0 C and 46.4/50.1 ohm
        at 100 C (ss, 1.08 V, codes 22/22), and 39.2/40.3 ohm at 100 C and

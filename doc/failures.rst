@@ -219,3 +219,49 @@ and XM about 5 fF more towards TAIL than XP, against our own limit of 1 fF on
 the inputs. Both pairs of lines now change places at the middle of the row,
 where the units of M1 and M2 change places too, and the difference is 0.11 fF
 at every corner (``signoff run signoff/escal_cmp_pair.toml``, extracted).
+
+Stacked clamp missed the rail margin
+------------------------------------
+
+The leakage bench at fast gave 9.16 uA against the 5 uA stretch goal, 5.65 uA
+of it through the single 1200 um clamp NMOS. Two sg13_lv NMOS in series, both
+gates on CG, leak about a fifth of one device of the same width at 1.32 V and
+100 C, because the upper one sees body effect and only part of the rail. A
+100 ns, 0.67 A pulse settled at 1.51 V at slow_hot with 2000 um in each
+device, where one 1200 um device gives 1.54 V (scratch TLP deck, schematic),
+so 2000 um each was tried.
+
+With the old inverter chain the rail rose to 2.21 V at slow_hot only 0.2 ns
+into the +1 kV edge, before the chain had lifted the larger gate load. With
+every inverter three times wider (M5 144 um) the early peak fell to 1.76 V at
+slow_hot and 1.40 V at fast, with the receiver gate at 2.53 and 2.18 V. The
+leakage dropped to 6.12 uA (2.95 uA in the clamp cell, inverters included),
+still over the stretch goal, and the ramp current rose from 0.029 to
+0.060 mA. The single device holds the HBM rows with more margin (rail 1.54 V,
+gate 2.39 V at slow_hot) with under a third of the channel width, and both
+meet the 50 uA row, so the single device was kept. The best leakage seen is 6.12 uA, and the
+stretch goal stays open.
+
+The stacked runs were ``signoff sim signoff/escal.toml hbm --corner
+slow_hot`` and ``--corner fast``, ``ramp --corner fast`` and ``leakage
+--corner fast`` on a scratch copy of the clamp's schematic, with the extracted
+output stage. The ramp figures count the whole clamp cell's current, as the
+ramp bench now does.
+
+Clamp release oscillation on the drawn clamp
+--------------------------------------------
+
+The rail's relaxation oscillation in the tail of the +1 kV pulse (design
+review, finding 19) stayed once the clamp was drawn. At tt the extracted
+clamp lets the rail swing between 0.48 and 1.08 V from 755 ns, and a run to
+3 us shows it stopping near 1.3 us, after which the rail settles at 1.1 V.
+The cause is that the detector crosses the first inverter's threshold while
+the pulse still carries some 4 mA, which then lifts the rail and retriggers
+the chain. Twice the detector's time constant (each strip 120 um long, about
+2 us) moves the release to where the tail has died away. The rail then falls
+smoothly to 0.50 V and rises to 0.73 V by 3 us, never faster than 3 mV/ns.
+The same detector, though, lags a 10 us supply ramp by twice as much, and the
+ramp bench at fast drew 3.37 mA against the 1 mA row (0.031 mA with the drawn
+detector), so it was not kept. Both runs were scratch copies with the
+extracted clamp: the hbm bench at tt run to 3 us for the +1 kV pulse, and the
+ramp bench at fast, each with the strips lengthened in the run's netlist.
