@@ -13,6 +13,7 @@ ESCAL calibration at one corner: search, then pad impedance at VDD/2
 .include $ROOT/build/netlist/escal_zq_esd.spice
 .include $ROOT/build/netlist/escal_zq_mux.spice
 .include $ROOT/build/netlist/escal_cmp_pair.spice
+.include $ROOT/build/netlist/escal_cmp_latch.spice
 .include $ROOT/circuits/escal_cmp.spice
 .include $ROOT/circuits/escal_out.spice
 .include $ROOT/circuits/escal_zq_rep.spice

@@ -1,5 +1,6 @@
 ESCAL comparator noise: input-referred estimate from .noise at the balanced decision point
 .include $ROOT/build/netlist/escal_cmp_pair.spice
+.include $ROOT/build/netlist/escal_cmp_latch.spice
 .include $ROOT/circuits/escal_cmp.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

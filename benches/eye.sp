@@ -13,6 +13,7 @@ ESCAL eye: calibration, then PRBS7 at 800 Mb/s and 1.2 Gb/s into 3 pF and 50 ohm
 .include $ROOT/build/netlist/escal_zq_esd.spice
 .include $ROOT/build/netlist/escal_zq_mux.spice
 .include $ROOT/build/netlist/escal_cmp_pair.spice
+.include $ROOT/build/netlist/escal_cmp_latch.spice
 .include $ROOT/circuits/escal_cmp.spice
 .include $ROOT/circuits/escal_out.spice
 .include $ROOT/circuits/escal_zq_rep.spice

@@ -1,5 +1,7 @@
 ESCAL model fit: comparator trip point through the ZQ and MID paths, VREF stepped past each input
 .include $ROOT/circuits/escal_zq.spice
+.include $ROOT/build/netlist/escal_cmp_pair.spice
+.include $ROOT/build/netlist/escal_cmp_latch.spice
 .include $ROOT/circuits/escal_cmp.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

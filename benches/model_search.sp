@@ -1,5 +1,7 @@
 ESCAL model check: transistor calibration on the replicas, comparator and controller
 .include $ROOT/circuits/escal_zq.spice
+.include $ROOT/build/netlist/escal_cmp_pair.spice
+.include $ROOT/build/netlist/escal_cmp_latch.spice
 .include $ROOT/circuits/escal_cmp.spice
 .include $ROOT/benches/escal_ctrl_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
