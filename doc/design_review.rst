@@ -211,6 +211,7 @@ is, what was changed, and the run that covers it. Runs are named by their bench
        stretch goal stays open.
      - benches leakage and ramp at fast and hbm at slow_hot and fast on a
        scratch copy of the clamp's schematic, not kept
+   * - C1
      - Calibration holds only at the temperature where it ran. At a fixed
        code the extracted stage gives 41.8/41.4 ohm at 0 C and 46.4/50.1 ohm
        at 100 C (ss, 1.08 V, codes 22/22), and 39.2/40.3 ohm at 100 C and
@@ -246,15 +247,20 @@ is, what was changed, and the run that covers it. Runs are named by their bench
      - The replica to driver ratio rests on the model's identity: the
        replicas are single fingers in an undrawn cell.
      - serious
-     - In part: the replica arrays are drawn as escal_zq_rep in the driver's
-       finger width, length, orientation and strip, with binary legs in
-       mirror pairs and dummy fingers, and every bench that calibrates
-       simulates their extraction. Because the kit's MOS model has no layout
-       stress terms, the ratio still reads 0.000 %, so the finding stays
-       open in ``signoff/pending`` with the undrawn rest of escal_zq
-       (comparator pair in common centroid among it).
+     - The replica arrays are drawn as escal_zq_rep in the driver's finger
+       width, length, orientation and strip, with binary legs in mirror
+       pairs and dummy fingers, and the comparator's input pair as
+       escal_cmp_pair, eight units in common centroid with dummy units. Every
+       bench that calibrates simulates their extraction, with the ZQ
+       protection and the input mux. The kit's MOS model has no layout
+       stress terms, so the ratio still reads 0.000 % between the extracted
+       blocks: what the drawing settles is the geometry, not a figure the
+       kit can show. The comparator's latch and clock are not drawn yet
+       (``signoff/pending``).
      - ``signoff run signoff/escal_zq_rep.toml`` (DRC, LVS, conductance
-       steps, planted fault rep_finger_strip_left_out); bench ratio at tt,
+       steps, planted fault rep_finger_strip_left_out) and
+       ``signoff/escal_cmp_pair.toml`` (input capacitance difference,
+       planted fault pair_unit_swapped); bench ratio at tt,
        slow and fast; bench calibration at tt and slow; planted fault
        pd_replica_half_width
    * - C4
