@@ -68,6 +68,8 @@ DRAWN += escal_cmp_pair
 PORTS_escal_cmp_pair := INP INN XM XP TAIL VSS
 DRAWN += escal_clamp
 PORTS_escal_clamp := VDD VSS
+DRAWN += escal_cmp_latch
+PORTS_escal_cmp_latch := CLK XM XP TAIL CMP_HI VDD VSS
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -88,7 +90,8 @@ build/pex/%.spice: build/gds/%.gds layout/extract.tcl
 	@test -s $@
 
 layout-picture: doc/escal_out_layout.png doc/escal_zq_rep_layout.png doc/escal_zq_esd_layout.png \
-                doc/escal_zq_mux_layout.png doc/escal_cmp_pair_layout.png doc/escal_clamp_layout.png
+                doc/escal_zq_mux_layout.png doc/escal_cmp_pair_layout.png doc/escal_clamp_layout.png \
+                doc/escal_cmp_latch_layout.png
 
 doc/escal_out_layout.png: build/gds/escal_out.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
@@ -107,6 +110,9 @@ doc/escal_cmp_pair_layout.png: build/gds/escal_cmp_pair.gds layout/picture.py
 
 doc/escal_clamp_layout.png: build/gds/escal_clamp.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@ 700 1000
+
+doc/escal_cmp_latch_layout.png: build/gds/escal_cmp_latch.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 1400 560
 
 build: netlists generated rtl stimuli layout pex
 

@@ -110,12 +110,12 @@ C {lab_pin.sym} 1520 -330 0 1 {name=l66 lab=CKD}
 C {lab_pin.sym} 1520 -270 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1520 -300 0 1 {name=l68 lab=VSS}
 T {delay stage} 1590 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -500 0 0 {name=M18 l=2u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -500 0 0 {name=M18 l=1.4u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 -500 0 0 {name=l69 lab=CKD}
 C {lab_pin.sym} 2120 -530 0 1 {name=l70 lab=VDD}
 C {lab_pin.sym} 2120 -470 0 1 {name=l71 lab=CKT}
 C {lab_pin.sym} 2120 -500 0 1 {name=l72 lab=VDD}
-T {weak, so the tail turns on over about 1 ns} 2190 -510 0 0 0.2 0.2 {}
+T {weak, so the tail turns on over about 1 ns with its 2 fF of drawn wire} 2190 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -300 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 -300 0 0 {name=l73 lab=CKD}
 C {lab_pin.sym} 2120 -330 0 1 {name=l74 lab=CKT}
