@@ -252,16 +252,21 @@ is, what was changed, and the run that covers it. Runs are named by their bench
        pairs and dummy fingers, and the comparator's input pair as
        escal_cmp_pair, eight units in common centroid with dummy units. Every
        bench that calibrates simulates their extraction, with the ZQ
-       protection and the input mux. The kit's MOS model has no layout
+       protection, the input mux and the comparator's latch. The kit's MOS model has no layout
        stress terms, so the ratio still reads 0.000 % between the extracted
        blocks: what the drawing settles is the geometry, not a figure the
-       kit can show. The comparator's latch and clock are not drawn yet
-       (``signoff/pending``).
+       kit can show. The comparator's latch and clock are drawn as
+       escal_cmp_latch, each matched pair mirrored about the cell's centre,
+       where the XM and XP, OUTM and OUTP, and CMP_HI and QB lines change
+       places, so that both sides see the same length and neighbours.
      - ``signoff run signoff/escal_zq_rep.toml`` (DRC, LVS, conductance
-       steps, planted fault rep_finger_strip_left_out) and
+       steps, planted fault rep_finger_strip_left_out),
        ``signoff/escal_cmp_pair.toml`` (input capacitance difference,
-       planted fault pair_unit_swapped); bench ratio at tt,
-       slow and fast; bench calibration at tt and slow; planted fault
+       planted fault pair_unit_swapped) and
+       ``signoff/escal_cmp_latch.toml`` (decision delay, planted fault
+       latch_pmos_gates_uncrossed); bench ratio at tt,
+       slow and fast; bench calibration at tt and slow, and again at
+       tt and slow with the drawn latch; planted fault
        pd_replica_half_width
    * - C4
      - The model has no DOUT and its load is a set of parameters, so it

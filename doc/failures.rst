@@ -265,3 +265,27 @@ ramp bench at fast drew 3.37 mA against the 1 mA row (0.031 mA with the drawn
 detector), so it was not kept. Both runs were scratch copies with the
 extracted clamp: the hbm bench at tt run to 3 us for the +1 kV pulse, and the
 ramp bench at fast, each with the strips lengthened in the run's netlist.
+
+Latch decision too slow once drawn
+----------------------------------
+
+The first drawing of escal_cmp_latch put its NMOS and PMOS rows 16 um apart,
+with eleven 0.6 um tracks between them. For 1 mV across the input pair
+against the previous decision (delay bench) CMP_HI then came 4.48 ns after the
+rising CLK edge at tt, against 2.64 ns on the schematic, and missed the 5 ns
+half cycle at slow, where the controller samples it. Most of the loss was on
+CKT. The weak M18 (0.2 by 2 um) sets how fast the tail turns on, so every
+femtofarad of wire on CKT cost about 0.25 ns at tt, and the drawing had put
+4.5 fF there. OUTM, OUTP, SM, SP, SN, RN, CMP_HI and QB each added 0.1 to
+0.2 ns more.
+
+Every track except TAIL, XP and XM is now 0.3 um wide and the tracks run over
+the NMOS row, so the rows are 10 um apart. CKT takes the lowest track, and the
+clock stages' gates jog towards the stage before them, so no other track
+passes over its drains. That left 1.9 fF on CKT. M18 was then shortened to
+1.4 um, which gives the drawn tail gate the same rise from 0.1 to 0.7 V as the
+2 um device gave on the schematic, within 20 ps at tt, slow and fast, so the
+tail still turns on slowly. The decision now takes 3.06 ns at tt, 4.41 ns at
+slow and 2.63 ns at fast, within our own 4.5 ns (``signoff run
+signoff/escal_cmp_latch.toml``, extracted). The schematic with the 1.4 um
+device gives 2.26, 3.15 and 2.01 ns.

@@ -39,9 +39,9 @@ set slices {
 
 # Clock phases beyond the right half, left to right, in their own names.
 # M18 is 0.2 um wide, and its contacts sit 1.84 um apart. Every 1 fF on CKT
-# slows the tail by about 0.2 ns, so CKT takes the lowest track and its
-# gates jog towards the stage before them; no other track then passes over
-# its drains.
+# delays the decision by about 0.25 ns at tt, so CKT takes the lowest track
+# and the gates jog towards the stage before them; no other track then
+# passes over the drains on CKT.
 set clockSlices {
     {n M13 - 0.5 0.13 1 0.51 {CKB VSS} CLK
      p M12 - 1 0.13 1 0.51 {CKB VDD} CLK}
