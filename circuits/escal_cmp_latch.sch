@@ -80,18 +80,18 @@ C {lab_pin.sym} 320 -530 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 320 -470 0 1 {name=l47 lab=CKB}
 C {lab_pin.sym} 320 -500 0 1 {name=l48 lab=VDD}
 T {small load on CLK} 390 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -300 0 0 {name=l49 lab=CLK}
 C {lab_pin.sym} 320 -330 0 1 {name=l50 lab=CKB}
 C {lab_pin.sym} 320 -270 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 320 -300 0 1 {name=l52 lab=VSS}
-T {small load on CLK} 390 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -500 0 0 {name=M14 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pulls CKB down fast for M14} 390 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -500 0 0 {name=M14 l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -500 0 0 {name=l53 lab=CKB}
 C {lab_pin.sym} 920 -530 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 920 -470 0 1 {name=l55 lab=CKP}
 C {lab_pin.sym} 920 -500 0 1 {name=l56 lab=VDD}
-T {drives four precharge gates} 990 -510 0 0 0.2 0.2 {}
+T {raises CKP and its long wire quickly} 990 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -300 0 0 {name=l57 lab=CKB}
 C {lab_pin.sym} 920 -330 0 1 {name=l58 lab=CKP}
@@ -104,12 +104,12 @@ C {lab_pin.sym} 1520 -530 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 1520 -470 0 1 {name=l63 lab=CKD}
 C {lab_pin.sym} 1520 -500 0 1 {name=l64 lab=VDD}
 T {delay stage} 1590 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -300 0 0 {name=l65 lab=CKP}
 C {lab_pin.sym} 1520 -330 0 1 {name=l66 lab=CKD}
 C {lab_pin.sym} 1520 -270 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1520 -300 0 1 {name=l68 lab=VSS}
-T {delay stage} 1590 -310 0 0 0.2 0.2 {}
+T {drops CKD quickly, so M18 starts early} 1590 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -500 0 0 {name=M18 l=1.4u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 -500 0 0 {name=l69 lab=CKD}
 C {lab_pin.sym} 2120 -530 0 1 {name=l70 lab=VDD}
@@ -122,60 +122,60 @@ C {lab_pin.sym} 2120 -330 0 1 {name=l74 lab=CKT}
 C {lab_pin.sym} 2120 -270 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 2120 -300 0 1 {name=l76 lab=VSS}
 T {drives the tail gate} 2190 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3450 -1400 0 0 {name=M20 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3450 -1400 0 0 {name=M20 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3430 -1400 0 0 {name=l77 lab=OUTM}
 C {lab_pin.sym} 3470 -1430 0 1 {name=l78 lab=VDD}
 C {lab_pin.sym} 3470 -1370 0 1 {name=l79 lab=SM}
 C {lab_pin.sym} 3470 -1400 0 1 {name=l80 lab=VDD}
-T {weak pull-up sets a low threshold} 3540 -1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3450 -1200 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak pull-up sets a low threshold, short for speed} 3540 -1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3450 -1200 0 0 {name=M21 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3430 -1200 0 0 {name=l81 lab=OUTM}
 C {lab_pin.sym} 3470 -1230 0 1 {name=l82 lab=SM}
 C {lab_pin.sym} 3470 -1170 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 3470 -1200 0 1 {name=l84 lab=VSS}
-T {strong pull-down sets a low threshold} 3540 -1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4050 -1400 0 0 {name=M22 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {keeps the threshold near 0.5 V with the shorter M20} 3540 -1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4050 -1400 0 0 {name=M22 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4030 -1400 0 0 {name=l85 lab=OUTP}
 C {lab_pin.sym} 4070 -1430 0 1 {name=l86 lab=VDD}
 C {lab_pin.sym} 4070 -1370 0 1 {name=l87 lab=SP}
 C {lab_pin.sym} 4070 -1400 0 1 {name=l88 lab=VDD}
 T {matches M20} 4140 -1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4050 -1200 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4050 -1200 0 0 {name=M23 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4030 -1200 0 0 {name=l89 lab=OUTP}
 C {lab_pin.sym} 4070 -1230 0 1 {name=l90 lab=SP}
 C {lab_pin.sym} 4070 -1170 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 4070 -1200 0 1 {name=l92 lab=VSS}
 T {matches M21} 4140 -1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3450 -900 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3450 -900 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3430 -900 0 0 {name=l93 lab=SM}
 C {lab_pin.sym} 3470 -930 0 1 {name=l94 lab=VDD}
 C {lab_pin.sym} 3470 -870 0 1 {name=l95 lab=SN}
 C {lab_pin.sym} 3470 -900 0 1 {name=l96 lab=VDD}
-T {drives two latch gates} 3540 -910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3450 -700 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {only restores SN in the low phase} 3540 -910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3450 -700 0 0 {name=M25 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3430 -700 0 0 {name=l97 lab=SM}
 C {lab_pin.sym} 3470 -730 0 1 {name=l98 lab=SN}
 C {lab_pin.sym} 3470 -670 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 3470 -700 0 1 {name=l100 lab=VSS}
-T {drives two latch gates} 3540 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4050 -900 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sets the latch, so it pulls SN down fast} 3540 -710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4050 -900 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4030 -900 0 0 {name=l101 lab=SP}
 C {lab_pin.sym} 4070 -930 0 1 {name=l102 lab=VDD}
 C {lab_pin.sym} 4070 -870 0 1 {name=l103 lab=RN}
 C {lab_pin.sym} 4070 -900 0 1 {name=l104 lab=VDD}
 T {matches M24} 4140 -910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4050 -700 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4050 -700 0 0 {name=M27 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4030 -700 0 0 {name=l105 lab=SP}
 C {lab_pin.sym} 4070 -730 0 1 {name=l106 lab=RN}
 C {lab_pin.sym} 4070 -670 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 4070 -700 0 1 {name=l108 lab=VSS}
 T {matches M25} 4140 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -1400 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -1400 0 0 {name=M28 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4780 -1400 0 0 {name=l109 lab=SN}
 C {lab_pin.sym} 4820 -1430 0 1 {name=l110 lab=VDD}
 C {lab_pin.sym} 4820 -1370 0 1 {name=l111 lab=CMP_HI}
 C {lab_pin.sym} 4820 -1400 0 1 {name=l112 lab=VDD}
-T {latch, drives the output load} 4890 -1410 0 0 0.2 0.2 {}
+T {sets CMP_HI high as soon as SN falls} 4890 -1410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -1400 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5380 -1400 0 0 {name=l113 lab=QB}
 C {lab_pin.sym} 5420 -1430 0 1 {name=l114 lab=VDD}
@@ -194,12 +194,12 @@ C {lab_pin.sym} 4820 -980 0 1 {name=l122 lab=NS}
 C {lab_pin.sym} 4820 -920 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 4820 -950 0 1 {name=l124 lab=VSS}
 T {latch, drives the output load} 4890 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -700 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -700 0 0 {name=M32 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4780 -700 0 0 {name=l125 lab=RN}
 C {lab_pin.sym} 4820 -730 0 1 {name=l126 lab=VDD}
 C {lab_pin.sym} 4820 -670 0 1 {name=l127 lab=QB}
 C {lab_pin.sym} 4820 -700 0 1 {name=l128 lab=VDD}
-T {same as the CMP_HI side} 4890 -710 0 0 0.2 0.2 {}
+T {raises QB as soon as RN falls, which ends CMP_HI} 4890 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -700 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5380 -700 0 0 {name=l129 lab=CMP_HI}
 C {lab_pin.sym} 5420 -730 0 1 {name=l130 lab=VDD}

@@ -27,13 +27,13 @@ set slices {
      p M7 M8 1 0.3 1 0.68 {OUTM VDD} CKP
      p M5 M6 1 0.4 2 0.78 {VDD OUTM VDD} OUTP
      p M9 M10 1 0.3 1 0.68 {XM VDD} CKP}
-    {n M21 M23 1 0.13 1 0.51 {SM VSS} OUTM
-     p M20 M22 0.5 0.5 1 0.88 {SM VDD} OUTM}
-    {n M25 M27 0.5 0.13 1 0.51 {SN VSS} SM
-     p M24 M26 1 0.13 1 0.51 {SN VDD} SM}
+    {n M21 M23 3.2 0.13 1 0.51 {SM VSS} OUTM
+     p M20 M22 1 0.3 1 0.68 {SM VDD} OUTM}
+    {n M25 M27 1.5 0.13 1 0.51 {SN VSS} SM
+     p M24 M26 0.5 0.13 1 0.51 {SN VDD} SM}
     {n M30 M34 1 0.13 1 0.51 {CMP_HI NS} SN
      n M31 M35 1 0.13 1 0.51 {NS VSS} QB
-     p M28 M32 1 0.13 1 0.51 {CMP_HI VDD} SN
+     p M28 M32 1 0.13 2 0.51 {VDD CMP_HI VDD} SN
      p M29 M33 1 0.13 1 0.51 {VDD CMP_HI} QB}
 }
 
@@ -43,11 +43,11 @@ set slices {
 # and the gates jog towards the stage before them; no other track then
 # passes over the drains on CKT.
 set clockSlices {
-    {n M13 - 0.5 0.13 1 0.51 {CKB VSS} CLK
+    {n M13 - 1 0.13 1 0.51 {CKB VSS} CLK
      p M12 - 1 0.13 1 0.51 {CKB VDD} CLK}
     {n M15 - 1 0.13 1 0.51 {CKP VSS} CKB
-     p M14 - 1 0.13 2 0.51 {VDD CKP VDD} CKB}
-    {n M17 - 0.5 0.13 1 0.51 {CKD VSS} CKP
+     p M14 - 1 0.13 4 0.51 {VDD CKP VDD CKP VDD} CKB}
+    {n M17 - 1 0.13 1 0.51 {CKD VSS} CKP
      p M16 - 1 0.13 1 0.51 {CKD VDD} CKP}
     {n M19 - 0.5 0.13 1 0.51 {VSS CKT} CKD
      p M18 - 0.2 1.4 1 1.84 {VDD CKT} CKD}
@@ -241,7 +241,9 @@ rect nwell $xLeft [expr {$yP - 1.3}] $xRight [expr {[lindex $vddRail 0] + 2.4}]
 
 # Tracks over their taps. XP, XM and TAIL reach the left edge, and XP and
 # XM the mirror point on the right, so that both see the same length and
-# neighbours; CKP reaches the left edge for the same reason.
+# neighbours. CKP reaches the left edge too, because a CKP stopping at the
+# centre coupled 0.46 fF into OUTM against 0.54 fF into OUTP, and that slowed
+# one decision of the delay bench by 0.14 ns at ss 100 C.
 proc span {net y} {
     set xs [dict get $::taps "$net $y"]
     return [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
