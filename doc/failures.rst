@@ -289,3 +289,48 @@ tail still turns on slowly. The decision now takes 3.06 ns at tt, 4.41 ns at
 slow and 2.63 ns at fast, within our own 4.5 ns (``signoff run
 signoff/escal_cmp_latch.toml``, extracted). The schematic with the 1.4 um
 device gives 2.26, 3.15 and 2.01 ns.
+
+Latch decision too slow when hot
+--------------------------------
+
+The IP signs off at 100 C with ss and 1.08 V, but the latch's own row ran
+only at 0 C there. Hot, the extracted latch took 4.98 ns from the rising CLK
+edge to CMP_HI (``signoff sim signoff/escal_cmp_latch.toml delay --corner
+slow --at temp=100``), past the 4.5 ns row, and the calibration at slow_hot
+moved both codes by one when the latch was drawn.
+
+A scratch copy of the delay deck gave the crossing times along the chain at
+ss, 1.08 V, 100 C, for the edge where CMP_HI falls. The wire was spread along
+the whole chain rather than on one node.
+
+========  =========  =========  ===============
+Node      Schematic  Extracted  Extracted wire
+========  =========  =========  ===============
+CKB       0.05 ns    0.07 ns    3.7 fF
+CKP       0.13 ns    0.18 ns    13.0 fF
+CKD       0.18 ns    0.30 ns    4.1 fF
+CKT       1.00 ns    1.43 ns    1.9 fF
+OUTP      2.46 ns    3.16 ns    14.5 fF
+SP        3.24 ns    4.31 ns    4.3 fF
+RN        3.40 ns    4.57 ns    5.4 fF
+QB        3.48 ns    4.75 ns    12.4 fF
+CMP_HI    3.59 ns    4.98 ns    12.6 fF
+========  =========  =========  ===============
+
+The stages after the regeneration pair and the clock phases were resized,
+each for the edge that makes the decision. M20 and M22 are now 1 by 0.3 um
+with M21 and M23 at 3.2 um, which keeps the buffers' threshold near 0.5 V at
+tt. M25 and M27 (1.5 um) pull SN and RN down faster, while M24 and M26 only
+restore them in the low phase and shrank to 0.5 um. M28 and M32 doubled. M13,
+M14 and M17 doubled, so CKD falls 0.12 ns earlier and M18 starts sooner. The
+tail gate still rises from 0.1 to 0.7 V in 0.99 ns at ss 100 C, as before.
+We also tried stopping CKP at the centre instead of the left edge. It coupled
+0.46 fF into OUTM against 0.54 fF into OUTP and made the falling decision
+0.14 ns slower than the rising one, so CKP still spans the whole cell.
+
+The row now runs at 0 and 100 C at each corner. ``signoff run
+signoff/escal_cmp_latch.toml`` (extracted) gives 2.63 / 3.14 ns at tt, 3.94 /
+4.49 ns at slow and 1.96 / 2.42 ns at fast (0 / 100 C), so the hot slow
+corner holds the row with almost no margin. The schematic takes 3.41 ns there
+(scratch copy of the delay deck). Most of the remaining 1.1 ns is wire on
+OUTM, OUTP, SM, SP, QB and CMP_HI, which the next drawing should shorten.
