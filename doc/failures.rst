@@ -323,7 +323,8 @@ with M21 and M23 at 3.2 um, which keeps the buffers' threshold near 0.5 V at
 tt. M25 and M27 (1.5 um) pull SN and RN down faster, while M24 and M26 only
 restore them in the low phase and shrank to 0.5 um. M28 and M32 doubled. M13,
 M14 and M17 doubled, so CKD falls 0.12 ns earlier and M18 starts sooner. The
-tail gate still rises from 0.1 to 0.7 V in 0.99 ns at ss 100 C, as before.
+tail gate still rises from 0.1 to 0.7 V in 0.99 ns at ss 100 C and 0.53 ns
+at tt, as before.
 We also tried stopping CKP at the centre instead of the left edge. It coupled
 0.46 fF into OUTM against 0.54 fF into OUTP and made the falling decision
 0.14 ns slower than the rising one, so CKP still spans the whole cell.
@@ -334,3 +335,7 @@ signoff/escal_cmp_latch.toml`` (extracted) gives 2.63 / 3.14 ns at tt, 3.94 /
 corner holds the row with almost no margin. The schematic takes 3.41 ns there
 (scratch copy of the delay deck). Most of the remaining 1.1 ns is wire on
 OUTM, OUTP, SM, SP, QB and CMP_HI, which the next drawing should shorten.
+The calibration is back to its codes from before the latch was drawn, 25 and
+27 at slow_hot (40.94 and 41.00 ohm) and 19 and 19 at tt (``signoff sim
+signoff/escal.toml calibration --corner slow_hot,tt --samples 0``, extracted
+latch).
