@@ -37,21 +37,22 @@ set slices {
      p M29 M33 1 0.13 1 0.51 {VDD CMP_HI} QB}
 }
 
-# Clock phases beyond the right half, left to right, in their own names.
-# M18 is 0.2 um wide, and its contacts sit 1.84 um apart. Every 1 fF on CKT
-# delays the decision by about 0.25 ns at tt, so CKT takes the lowest track
-# and the gates jog towards the stage before them; no other track then
-# passes over the drains on CKT.
+# Clock phases beyond the right half, from the tail device outwards, in their
+# own names. M18 is 0.2 um wide, and its contacts sit 1.84 um apart. Every
+# 1 fF on CKT delays the decision by about 0.25 ns at tt, so CKT takes the
+# lowest track and the gates jog towards the stage before them; no other
+# track then passes over the drains on CKT. M11 comes first, so that TAIL
+# ends there instead of running over the whole clock chain.
 set clockSlices {
-    {n M13 - 1 0.13 1 0.51 {CKB VSS} CLK
-     p M12 - 1 0.13 1 0.51 {CKB VDD} CLK}
-    {n M15 - 1 0.13 1 0.51 {CKP VSS} CKB
-     p M14 - 1 0.13 4 0.51 {VDD CKP VDD CKP VDD} CKB}
+    {n M11 - 1.5 0.13 1 0.51 {TAIL VSS} CKT}
+    {n M19 - 0.5 0.13 1 0.51 {CKT VSS} CKD
+     p M18 - 0.2 1.4 1 1.84 {CKT VDD} CKD}
     {n M17 - 1 0.13 1 0.51 {CKD VSS} CKP
      p M16 - 1 0.13 1 0.51 {CKD VDD} CKP}
-    {n M19 - 0.5 0.13 1 0.51 {VSS CKT} CKD
-     p M18 - 0.2 1.4 1 1.84 {VDD CKT} CKD}
-    {n M11 - 1.5 0.13 1 0.51 {TAIL VSS} CKT}
+    {n M15 - 1 0.13 1 0.51 {CKP VSS} CKB
+     p M14 - 1 0.13 4 0.51 {VDD CKP VDD CKP VDD} CKB}
+    {n M13 - 1 0.13 1 0.51 {CKB VSS} CLK
+     p M12 - 1 0.13 1 0.51 {CKB VDD} CLK}
 }
 
 # Drawing helpers
@@ -220,7 +221,7 @@ set cells [dict create]
 set taps [dict create]
 set edge [expr {[slices $slices $center {-1 1} 1] + 0.7}]
 set xLeft -$edge
-set xRight [expr {[slices $clockSlices [expr {$edge + 0.5}] 1 -1] + 0.7}]
+set xRight [expr {[slices $clockSlices [expr {$edge + 0.5}] 1 1] + 0.7}]
 
 # Rails with the substrate tie under VSS and the well tie under VDD
 foreach rail [list $vssRail $vddRail] {
