@@ -14,10 +14,15 @@ set spacing 0.3
 # the left; the others are 0.3 um wide to keep the rows close. OUTM and
 # OUTP keep 0.5 um apart because they move in opposite directions while the
 # latch regenerates.
-set tracks {SM 1.65 NS 2.3 TAIL 3.0 XP 4.2 XM 5.4 OUTM 6.4 OUTP 7.2 SN 7.9 CMP_HI 8.6 QB 9.3 CKP 10.0
+set tracks {SM 1.65 TAIL 3.0 XP 4.2 XM 5.4 OUTM 6.4 OUTP 7.2 SN 7.9 CKP 10.0
             CKT 1.65 CKB 2.3 CKD 7.9 CLK 8.6}
-set mirror {XM XP XP XM OUTM OUTP OUTP OUTM CMP_HI QB QB CMP_HI SM SP SP SM NS NR NR NS SN RN RN SN}
-set crossings {XP XM OUTM OUTP CMP_HI QB}
+set mirror {XM XP XP XM OUTM OUTP OUTP OUTM SM SP SP SM SN RN RN SN}
+set crossings {XP XM OUTM OUTP}
+
+# The SR latch sits beyond the right half, so that CMP_HI and QB stay short
+# instead of crossing the whole cell twice. SN reaches it on the free track
+# above, and RN on the one between, each through its PMOS drain's riser.
+set beyond {SN 9.3 RN 8.6 CMP_HI 7.2 QB 6.4 NS 2.3 NR 2.3}
 
 # Devices in slices from the centre outwards: row, left and right names,
 # finger width, length, fingers, column pitch, column nets from the inner
@@ -31,10 +36,18 @@ set slices {
      p M20 M22 1 0.3 1 0.68 {SM VDD} OUTM}
     {n M25 M27 1.5 0.13 1 0.51 {SN VSS} SM
      p M24 M26 0.5 0.13 1 0.51 {SN VDD} SM}
-    {n M30 M34 1 0.13 1 0.51 {CMP_HI NS} SN
-     n M31 M35 1 0.13 1 0.51 {NS VSS} QB
-     p M28 M32 1 0.13 2 0.51 {VDD CMP_HI VDD} SN
-     p M29 M33 1 0.13 1 0.51 {VDD CMP_HI} QB}
+}
+
+# SR latch, left to right, in its own names
+set latchSlices {
+    {n M30 - 1 0.13 1 0.51 {CMP_HI NS} SN
+     n M31 - 1 0.13 1 0.51 {NS VSS} QB
+     p M28 - 1 0.13 2 0.51 {VDD CMP_HI VDD} SN
+     p M29 - 1 0.13 1 0.51 {VDD CMP_HI} QB}
+    {n M34 - 1 0.13 1 0.51 {QB NR} RN
+     n M35 - 1 0.13 1 0.51 {NR VSS} CMP_HI
+     p M32 - 1 0.13 2 0.51 {VDD QB VDD} RN
+     p M33 - 1 0.13 1 0.51 {VDD QB} CMP_HI}
 }
 
 # Clock phases beyond the right half, from the tail device outwards, in their
@@ -86,7 +99,8 @@ proc device {type w l nf} {
 # Track height of a net at x: right of the centre a net takes the track of
 # its partner on the left
 proc track {net x} {
-    global tracks mirror
+    global tracks mirror beyond edge
+    if {[info exists edge] && $x > $edge && [dict exists $beyond $net]} { return [dict get $beyond $net] }
     if {$x > 0 && [dict exists $mirror $net]} { set net [dict get $mirror $net] }
     return [dict get $tracks $net]
 }
@@ -221,7 +235,8 @@ set cells [dict create]
 set taps [dict create]
 set edge [expr {[slices $slices $center {-1 1} 1] + 0.7}]
 set xLeft -$edge
-set xRight [expr {[slices $clockSlices [expr {$edge + 0.5}] 1 1] + 0.7}]
+set latchEnd [slices $latchSlices [expr {$edge + 0.5}] 1 1]
+set xRight [expr {[slices $clockSlices $latchEnd 1 1] + 0.7}]
 
 # Rails with the substrate tie under VSS and the well tie under VDD
 foreach rail [list $vssRail $vddRail] {
@@ -250,6 +265,14 @@ proc span {net y} {
     return [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
 }
 proc line {x0 y x1} { rect metal3 $x0 $y $x1 [expr {$y + [width $y]}] }
+
+foreach {net side} {SN -1 RN 1} {
+    set xs [dict get $taps "$net [track $net $side]"]
+    set x [expr {$side < 0 ? [tcl::mathfunc::max {*}$xs] : [tcl::mathfunc::min {*}$xs]}]
+    set y [dict get $beyond $net]
+    dict lappend taps "$net $y" $x
+    rect via3 [expr {$x - 0.1}] [expr {[middle $y] - 0.1}] [expr {$x + 0.1}] [expr {[middle $y] + 0.1}]
+}
 
 dict for {key xs} $taps {
     lassign $key net y
@@ -297,7 +320,7 @@ foreach net {TAIL XP XM} {
     set y [track $net -1]
     pin $net metal3 $xLeft $y [expr {$xLeft + 1.0}] [expr {$y + [width $y]}]
 }
-set y [track CMP_HI -1]
+set y [track CMP_HI $xRight]
 set x0 [lindex [span CMP_HI $y] 0]
 pin CMP_HI metal3 $x0 $y [expr {$x0 + 0.6}] [expr {$y + [width $y]}]
 set y [track CLK 1]
