@@ -182,18 +182,18 @@ C {lab_pin.sym} 5420 -1430 0 1 {name=l114 lab=VDD}
 C {lab_pin.sym} 5420 -1370 0 1 {name=l115 lab=CMP_HI}
 C {lab_pin.sym} 5420 -1400 0 1 {name=l116 lab=VDD}
 T {latch, drives the output load} 5490 -1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -1150 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -1150 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4780 -1150 0 0 {name=l117 lab=SN}
 C {lab_pin.sym} 4820 -1180 0 1 {name=l118 lab=CMP_HI}
 C {lab_pin.sym} 4820 -1120 0 1 {name=l119 lab=NS}
 C {lab_pin.sym} 4820 -1150 0 1 {name=l120 lab=VSS}
-T {latch, drives the output load} 4890 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -950 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide, so CMP_HI falls soon after QB rises} 4890 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -950 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4780 -950 0 0 {name=l121 lab=QB}
 C {lab_pin.sym} 4820 -980 0 1 {name=l122 lab=NS}
 C {lab_pin.sym} 4820 -920 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 4820 -950 0 1 {name=l124 lab=VSS}
-T {latch, drives the output load} 4890 -960 0 0 0.2 0.2 {}
+T {wide, so CMP_HI falls soon after QB rises} 4890 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -700 0 0 {name=M32 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4780 -700 0 0 {name=l125 lab=RN}
 C {lab_pin.sym} 4820 -730 0 1 {name=l126 lab=VDD}
@@ -206,13 +206,13 @@ C {lab_pin.sym} 5420 -730 0 1 {name=l130 lab=VDD}
 C {lab_pin.sym} 5420 -670 0 1 {name=l131 lab=QB}
 C {lab_pin.sym} 5420 -700 0 1 {name=l132 lab=VDD}
 T {same as the CMP_HI side} 5490 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -450 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -450 0 0 {name=M34 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4780 -450 0 0 {name=l133 lab=RN}
 C {lab_pin.sym} 4820 -480 0 1 {name=l134 lab=QB}
 C {lab_pin.sym} 4820 -420 0 1 {name=l135 lab=NR}
 C {lab_pin.sym} 4820 -450 0 1 {name=l136 lab=VSS}
 T {same as the CMP_HI side} 4890 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -250 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -250 0 0 {name=M35 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4780 -250 0 0 {name=l137 lab=CMP_HI}
 C {lab_pin.sym} 4820 -280 0 1 {name=l138 lab=NR}
 C {lab_pin.sym} 4820 -220 0 1 {name=l139 lab=VSS}

@@ -40,12 +40,12 @@ set slices {
 
 # SR latch, left to right, in its own names
 set latchSlices {
-    {n M30 - 1 0.13 1 0.51 {CMP_HI NS} SN
-     n M31 - 1 0.13 1 0.51 {NS VSS} QB
+    {n M30 - 2 0.13 1 0.51 {CMP_HI NS} SN
+     n M31 - 2 0.13 1 0.51 {NS VSS} QB
      p M28 - 1 0.13 2 0.51 {VDD CMP_HI VDD} SN
      p M29 - 1 0.13 1 0.51 {VDD CMP_HI} QB}
-    {n M34 - 1 0.13 1 0.51 {QB NR} RN
-     n M35 - 1 0.13 1 0.51 {NR VSS} CMP_HI
+    {n M34 - 2 0.13 1 0.51 {QB NR} RN
+     n M35 - 2 0.13 1 0.51 {NR VSS} CMP_HI
      p M32 - 1 0.13 2 0.51 {VDD QB VDD} RN
      p M33 - 1 0.13 1 0.51 {VDD QB} CMP_HI}
 }
