@@ -303,9 +303,9 @@ A scratch copy of the delay deck gave the crossing times along the chain at
 ss, 1.08 V, 100 C, for the edge where CMP_HI falls. The wire was spread along
 the whole chain rather than on one node.
 
-========  =========  =========  ===============
-Node      Schematic  Extracted  Extracted wire
-========  =========  =========  ===============
+========  =========  =========  ================
+Node      Schematic  Extracted  Extracted (wire)
+========  =========  =========  ================
 CKB       0.05 ns    0.07 ns    3.7 fF
 CKP       0.13 ns    0.18 ns    13.0 fF
 CKD       0.18 ns    0.30 ns    4.1 fF
@@ -315,27 +315,36 @@ SP        3.24 ns    4.31 ns    4.3 fF
 RN        3.40 ns    4.57 ns    5.4 fF
 QB        3.48 ns    4.75 ns    12.4 fF
 CMP_HI    3.59 ns    4.98 ns    12.6 fF
-========  =========  =========  ===============
+========  =========  =========  ================
+
+Two changes to the drawing took the longest wires out. M11 now comes first
+in the clock row, so TAIL ends there instead of running over M18 and M19,
+which also took most of the 0.47 fF between TAIL and CKT. The NAND SR latch
+moved out of the mirrored halves to just beyond the right one, so CMP_HI and
+QB no longer cross the whole cell beside each other (12.6 fF down to 7.5 fF
+on CMP_HI). SN reaches it on the track that CMP_HI left free.
 
 The stages after the regeneration pair and the clock phases were resized,
 each for the edge that makes the decision. M20 and M22 are now 1 by 0.3 um
 with M21 and M23 at 3.2 um, which keeps the buffers' threshold near 0.5 V at
 tt. M25 and M27 (1.5 um) pull SN and RN down faster, while M24 and M26 only
-restore them in the low phase and shrank to 0.5 um. M28 and M32 doubled. M13,
-M14 and M17 doubled, so CKD falls 0.12 ns earlier and M18 starts sooner. The
-tail gate still rises from 0.1 to 0.7 V in 0.99 ns at ss 100 C and 0.53 ns
-at tt, as before.
+restore them in the low phase and shrank to 0.5 um. M28, M32 and the NAND
+pull-downs M30, M31, M34 and M35 doubled. M13, M14 and M17 doubled, so CKD
+falls 0.14 ns earlier. With less wire on CKT and a faster CKD the tail gate
+rises from 0.1 to 0.7 V about 5 % faster than before (0.93 against 0.99 ns
+at ss 100 C, 0.50 against 0.53 ns at tt), so the tail still turns on slowly.
+
 We also tried stopping CKP at the centre instead of the left edge. It coupled
 0.46 fF into OUTM against 0.54 fF into OUTP and made the falling decision
 0.14 ns slower than the rising one, so CKP still spans the whole cell.
 
 The row now runs at 0 and 100 C at each corner. ``signoff run
-signoff/escal_cmp_latch.toml`` (extracted) gives 2.63 / 3.14 ns at tt, 3.94 /
-4.49 ns at slow and 1.96 / 2.42 ns at fast (0 / 100 C), so the hot slow
-corner holds the row with almost no margin. The schematic takes 3.41 ns there
-(scratch copy of the delay deck). Most of the remaining 1.1 ns is wire on
-OUTM, OUTP, SM, SP, QB and CMP_HI, which the next drawing should shorten.
-The calibration is back to its codes from before the latch was drawn, 25 and
-27 at slow_hot (40.94 and 41.00 ohm) and 19 and 19 at tt (``signoff sim
+signoff/escal_cmp_latch.toml`` (extracted) gives 2.51 / 3.02 ns at tt, 3.75 /
+4.29 ns at slow and 1.88 / 2.33 ns at fast (0 / 100 C). The schematic takes
+3.41 ns at ss 100 C (scratch copy of the delay deck). The 4.2 ns we aimed for
+at ss 100 C is not reached yet. Most of the remaining 0.9 ns is wire on OUTM
+and OUTP (14.2 fF each, mostly inside the cross-coupled pair), SM, SP, XM and
+XP. The calibration is back to its codes from before the latch was drawn, 25
+and 27 at slow_hot (40.94 and 41.00 ohm) and 19 and 19 at tt (``signoff sim
 signoff/escal.toml calibration --corner slow_hot,tt --samples 0``, extracted
 latch).
