@@ -257,8 +257,10 @@ is, what was changed, and the run that covers it. Runs are named by their bench
        blocks: what the drawing settles is the geometry, not a figure the
        kit can show. The comparator's latch and clock are drawn as
        escal_cmp_latch, each matched pair mirrored about the cell's centre,
-       where the XM and XP, OUTM and OUTP, and CMP_HI and QB lines change
-       places, so that both sides see the same length and neighbours.
+       where the XM and XP, and OUTM and OUTP lines change places, so that
+       both sides see the same length and neighbours. The SR latch after
+       the output buffers sits beyond the right half, where no match is
+       needed.
      - ``signoff run signoff/escal_zq_rep.toml`` (DRC, LVS, conductance
        steps, planted fault rep_finger_strip_left_out),
        ``signoff/escal_cmp_pair.toml`` (input capacitance difference,
