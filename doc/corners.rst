@@ -17,8 +17,9 @@ block from its schematic. The sections after it (the calibration at ss, 1.32 V
 and 0 C, the ratio, the noise and the HBM series resistance) come from the
 schematic run, and say so. Runs are named by their command. Both runs
 came before the reset synchroniser, which adds two cycles to every count of
-cycles to done, and before the receiver enable, and neither has been
-repeated since. A ``signoff sim``
+cycles to done, before the receiver enable, and before the calibration core,
+the comparator and the clamp were drawn; neither has been repeated since.
+The datasheet and the README give the five corners on the drawn blocks. A ``signoff sim``
 run at a crossing uses ``corners/escal_crossings.toml`` with ``--samples 0``.
 
 Crossings
@@ -279,8 +280,7 @@ controller samples CMP_HI, and larger inputs decide sooner.
 Calibration before and after the fix (``signoff sim
 corners/escal_crossings.toml calibration --corner CORNER --samples 0`` at every
 corner and crossing, schematic with estimated wire loads; the extracted stage
-gave the same figures after the fix, in the results table above and in the
-README):
+gave the same figures after the fix, in the results table above):
 
 .. list-table::
    :header-rows: 1

@@ -66,8 +66,8 @@ codes, requests a recalibration with OE toggling, and measures again:
      - Code changes with OE high
    * - slow (ss, 0 C)
      - 1.08 to 1.32 V
-     - 22 / 22 to 19 / 19
-     - 35.03 / 34.73
+     - 23 / 23 to 19 / 19
+     - 33.55 / 33.26
      - 40.39 / 40.06
      - 0
    * - fast (ff, 100 C)
@@ -98,11 +98,11 @@ VDD/2, and writes ``doc/drift.txt``:
      - Pull-down drift (%/C)
      - Headroom (C)
      - Interval at 1 C/s
-   * - slow (22 / 22), calibrated at 0 C
+   * - slow (23 / 23), calibrated at 0 C
      - 0.109
      - 0.209
-     - 27.4
-     - 27 s
+     - 48.3
+     - 48 s
    * - slow_hot (25 / 27), at 100 C
      - 0.098
      - 0.173
@@ -125,8 +125,10 @@ value's margin to 36 or 44 ohm, in the direction the temperature can move,
 over the steepest slope between the sampled points. The pull-down sets it
 everywhere. The interval between requests is the headroom divided by the
 temperature slope: with a die that heats at 1 C/s, a request at least every
-27 s keeps both drivers in the window at every corner, and at 0.1 C/s every
-4.5 minutes.
+48 s keeps both drivers in the window at every corner (slow sets it), and at
+0.1 C/s every 8 minutes. The run holds escal_out and escal_clamp extracted
+(``make drift`` on the tree of the results, at the transistor codes of
+``model/codes.txt``).
 
 Ports
 -----
@@ -206,14 +208,21 @@ Results
 -------
 
 Every figure below comes from the whole ``make test`` of one CI run on a
-fresh clone of the current tree (``signoff run signoff/escal.toml`` and
-``signoff run signoff/escal_out.toml``, 30.8 minutes with the build on
-8 cores), except where the run column names another command. The source says what was simulated: "extracted
-stage" means escal_out extracted from its drawn layout (devices and
-capacitances) with every other block from its schematic, "model" means the
-real-number model of ``model/escal_pad_model.sv`` in Icarus, "layout" means
-the drawn GDS, and "routed" the controller after OpenROAD. The margin is the
-distance from the worst value to the nearest limit.
+fresh clone of the current tree (``signoff run`` on ``signoff/escal.toml``
+and on the seven drawn blocks' configurations, 26.6 minutes with the build on
+8 cores), except where the run column names another command. The source says
+what was simulated. "Extracted" means the seven drawn blocks (escal_out,
+escal_clamp, escal_zq_rep, escal_zq_esd, escal_zq_mux, escal_cmp_pair and
+escal_cmp_latch) extracted from their layouts, devices and wiring
+capacitance, wherever the bench holds them, with the pre-driver, the
+receiver, the replica gating cells and the kit's standard cells from their
+schematics and the controller as RTL in ngspice's d_cosim. The calibration,
+recalibration and eye benches hold all seven, hbm holds escal_out,
+escal_clamp and escal_zq_esd, and ramp and leakage escal_out and escal_clamp.
+"Extracted block" means that block alone, extracted, in its own bench.
+"Model" means the real-number model of ``model/escal_pad_model.sv`` in
+Icarus, "layout" the drawn GDS, and "routed" the controller after OpenROAD.
+The margin is the distance from the worst value to the nearest limit.
 
 .. list-table::
    :header-rows: 1
@@ -229,121 +238,145 @@ distance from the worst value to the nearest limit.
      - 36 to 44
      - 41.05 (tt)
      - 2.95 ohm
-     - extracted stage
+     - extracted
      - bench calibration
    * - calibrated pull-down, typical (ohm)
      - 36 to 44
      - 40.33 (tt)
      - 3.67 ohm
-     - extracted stage
+     - extracted
      - bench calibration
    * - calibrated pull-up, every corner (ohm)
      - 36 to 44
-     - 41.84 (slow)
-     - 2.16 ohm
-     - extracted stage
+     - 41.05 (tt)
+     - 2.95 ohm
+     - extracted
      - bench calibration
    * - calibrated pull-down, every corner (ohm)
      - 36 to 44
-     - 41.44 (slow)
-     - 2.56 ohm
-     - extracted stage
+     - 40.99 (slow_hot)
+     - 3.01 ohm
+     - extracted
      - bench calibration
    * - cycles from reset release to DONE
      - at most 40
      - 30 (every corner)
      - 10 cycles
-     - extracted stage
+     - extracted
      - bench calibration
    * - mismatch samples in window, 20 fixed seeds
      - at least 19 of 20
      - 20 of 20 (slow)
      - 1 sample
-     - extracted stage
+     - extracted
      - bench calibration, 20 samples
    * - eye height at 800 Mb/s (% of swing)
      - at least 50
      - 99.97 (slow_hot)
      - 50.0 points
-     - extracted stage
+     - extracted
      - bench eye
    * - eye height at 1.2 Gb/s (% of swing)
      - stretch, at least 50
-     - 98.67 (slow)
-     - 48.7 points
-     - extracted stage
+     - 98.92 (slow)
+     - 48.9 points
+     - extracted
      - bench eye
    * - receive errors at 800 Mb/s (bits)
      - 0
      - 0 (every corner)
      - none
-     - extracted stage
+     - extracted
      - bench eye
    * - VDD current at 800 Mb/s (mA)
      - at most 20
      - 4.24 (tt)
      - 15.8 mA
-     - extracted stage
+     - extracted
      - bench eye
-   * - HBM on PAD, rail peak (V)
+   * - 1 kV HBM on PAD, rail peak (V)
      - at most 3.0
      - 1.54 (slow_hot)
      - 1.46 V
-     - extracted stage
+     - extracted
      - bench hbm
-   * - HBM on PAD, receiver gate peak (V)
+   * - 1 kV HBM on PAD, receiver gate peak (V)
      - at most 3.8
      - 2.39 (slow)
      - 1.41 V
-     - extracted stage
+     - extracted
      - bench hbm
-   * - HBM on ZQ, rail peak (V)
+   * - 1 kV HBM on ZQ, rail peak (V), our own
      - at most 3.0
-     - 1.68 (slow_hot)
-     - 1.32 V
-     - extracted stage
+     - 1.67 (slow_hot)
+     - 1.33 V
+     - extracted
      - bench hbm
-   * - HBM on ZQ, comparator input peak (V)
+   * - 1 kV HBM on ZQ, comparator input peak (V), our own
      - at most 3.8
-     - 2.50 (slow_hot)
-     - 1.30 V
-     - extracted stage
+     - 2.49 (slow_hot)
+     - 1.31 V
+     - extracted
      - bench hbm
+   * - 2 kV HBM on PAD, rail peak (V), our own
+     - at most 3.0
+     - 2.32 (slow_hot)
+     - 0.68 V
+     - extracted
+     - bench hbm, kv = 2
+   * - 2 kV HBM on PAD, receiver gate peak (V), our own
+     - at most 3.8
+     - 3.19 (slow_hot)
+     - 0.61 V
+     - extracted
+     - bench hbm, kv = 2
+   * - 2 kV HBM on ZQ, rail peak (V), our own
+     - at most 3.0
+     - 2.59 (slow_hot)
+     - 0.41 V
+     - extracted
+     - bench hbm, kv = 2
+   * - 2 kV HBM on ZQ, comparator input peak (V), our own
+     - at most 3.8
+     - 3.43 (slow_hot)
+     - 0.37 V
+     - extracted
+     - bench hbm, kv = 2
    * - clamp current peak on a 10 us supply ramp (mA)
      - at most 1
-     - 0.0057 (fast)
-     - 0.994 mA
-     - extracted stage
+     - 0.031 (fast)
+     - 0.969 mA
+     - extracted
      - bench ramp
    * - leakage, tri-stated, PAD at VSS, VDD and VDD/2 with IE low (uA)
      - at most 50
-     - 9.16 (fast)
+     - 9.15 (fast)
      - 40.8 uA
-     - extracted stage
+     - extracted
      - bench leakage
    * - leakage, stretch (uA)
      - stretch, at most 5
-     - 9.16 (fast)
-     - missed by 4.16 uA
-     - extracted stage
+     - 9.15 (fast)
+     - missed by 4.15 uA
+     - extracted
      - bench leakage
    * - model against transistors at the model's codes (%)
      - at most 5
      - 0.13 (slow_hot)
      - 4.87 points
-     - model and extracted stage
+     - model and extracted
      - bench model
    * - model calibration against transistor calibration (%)
      - at most 5
-     - 0.13 (slow_hot)
-     - 4.87 points
-     - model and extracted stage
+     - 4.54 (slow)
+     - 0.46 points
+     - model and extracted
      - bench model
    * - model edges into 1 pF open, largest error (%), our own
      - at most 10
      - 8.60 (slow_hot)
      - 1.40 points
-     - model and extracted stage
+     - model and extracted
      - bench model
    * - model's codes after a recalibration equal its power-up codes, our own
      - yes
@@ -355,19 +388,19 @@ distance from the worst value to the nearest limit.
      - 36 to 44
      - 40.47 (fast)
      - 3.53 ohm
-     - extracted stage
+     - extracted
      - bench recalibration
    * - recalibrated pull-down after the supply step (ohm), our own
      - 36 to 44
      - 39.85 (fast)
      - 3.85 ohm
-     - extracted stage
+     - extracted
      - bench recalibration
    * - live-code changes while OE is high, our own
      - 0
      - 0 (slow and fast)
      - none
-     - extracted stage
+     - extracted
      - bench recalibration
    * - controller bench failures
      - 0
@@ -399,13 +432,13 @@ distance from the worst value to the nearest limit.
      - none
      - routed
      - bench flow
-   * - escal_out DRC errors (kit deck)
+   * - DRC errors, kit deck, each of the seven drawn blocks
      - 0
      - 0
      - none
      - layout
-     - ``signoff run signoff/escal_out.toml``
-   * - escal_out LVS
+     - ``signoff run signoff/BLOCK.toml``
+   * - LVS, each of the seven drawn blocks
      - match
      - match
      - none
@@ -415,22 +448,84 @@ distance from the worst value to the nearest limit.
      - at least 0.5
      - 0.981 (slow)
      - 0.481 units
-     - extracted stage
-     - same, bench steps
+     - extracted block
+     - ``signoff/escal_out.toml``, bench steps
+   * - escal_clamp TLP voltage at 0.67 A (V), our own
+     - at most 1.8
+     - 1.44 (slow)
+     - 0.36 V
+     - extracted block
+     - ``signoff/escal_clamp.toml``, bench tlp
+   * - escal_zq_rep smallest step of any replica array (fingers), our own
+     - at least 0.5
+     - 1.000 (every corner)
+     - 0.500 fingers
+     - extracted block
+     - ``signoff/escal_zq_rep.toml``, bench steps
+   * - escal_zq_esd ZQI peak, 1 kV into ZQ, rails held (V), our own
+     - at most 3.8
+     - 2.14 (fast)
+     - 1.66 V
+     - extracted block
+     - ``signoff/escal_zq_esd.toml``, bench hbm_held
+   * - escal_zq_mux strip path on-resistance (ohm), our own
+     - at most 2300
+     - 1999 (slow)
+     - 301 ohm
+     - extracted block
+     - ``signoff/escal_zq_mux.toml``, bench ron
+   * - escal_cmp_pair INP against INN input capacitance (fF), our own
+     - at most 1
+     - 0.11 (every corner)
+     - 0.89 fF
+     - extracted block
+     - ``signoff/escal_cmp_pair.toml``, bench cin
+   * - escal_cmp_latch decision delay, 0 and 100 C (ns), our own
+     - at most 4.5
+     - 4.29 (slow, 100 C)
+     - 0.21 ns
+     - extracted block
+     - ``signoff/escal_cmp_latch.toml``, bench delay
 
-The DRC row runs the kit deck's whole rule set, latch-up (LU.b) and the
-wide-metal spaces (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) among them, and the
-README lists the count of each. The leakage stretch goal is not met. Of the 9.16 uA at fast the clamp
-carries 5.65 uA (bench leakage), and in this kit a longer channel leaks more
-per micron, not less: an sg13_lv NMOS at ff, 100 C and 1.32 V leaks
-6.1 nA/um at 0.13 um and 41 nA/um at 0.5 um (an operating point of one
-device, not kept). Only a narrower clamp would help. To reach 5 uA it would
-have to be about 320 um wide, and at ss and 100 C that width carries the
-0.67 A of the HBM pulse only at about 3.2 V, above the 3.0 V rail limit.
-Two 2000 um NMOS in series leak less, 6.12 uA in all, but lift the rail at
-slow_hot from 1.54 to 1.76 V (design review, finding 21).
 
-Calibrated codes and impedances at each corner:
+The DRC rows run the kit deck's whole rule set, latch-up (LU.b) and the
+wide-metal spaces (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) among them. The 2 kV rows
+run at slow_hot alone, where the 1 kV peaks are highest (the PAD receiver
+gate's at slow is 0.005 V higher); there PAD itself reaches 3.78 V against
+2.71 V at 1 kV. The TLP row's limit comes from the rail budget: at 0.67 A the
+pad's rail wiring (0.2 ohm on each rail in escal_pad) adds 0.27 V and the
+primary diode from PAD to VDD about 0.9 V, so a clamp at 1.8 V keeps PAD, and
+with it every driver's drain to gate, under 3.0 V at 1 kV.
+
+Leakage stretch
+~~~~~~~~~~~~~~~
+
+The leakage stretch goal of 5 uA is not met: 9.15 uA at fast (PAD at VDD).
+The clamp cell alone draws 5.98 uA (PAD at VSS, where the pad draws 7.49 uA
+in all). Three attempts are recorded:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Figure
+     - Why not kept
+     - Run
+   * - longer clamp channel
+     - 41 nA/um at 0.5 um against 6.1 nA/um at 0.13 um (sg13_lv NMOS, ff, 100 C, 1.32 V)
+     - in this kit a longer channel leaks more per micron, not less
+     - operating point of one device, not kept
+   * - narrower clamp, about 320 um for 5 uA
+     - 0.67 A at about 3.2 V at ss and 100 C
+     - over the 3.0 V rail row
+     - width scaled from the 1200 um device's leakage, and an operating point of one device, not kept
+   * - two 2000 um NMOS in series, both gates driven, inverters three times wider
+     - 6.12 uA, the best seen; rail 1.76 V and receiver gate 2.53 V at slow_hot
+     - the single 1200 um device holds the HBM rows with more margin (1.54 and 2.39 V) with under a third of the channel width
+     - benches leakage, ramp and hbm on a scratch copy of the clamp's schematic (``doc/failures.rst``, design review finding 21)
+
+Calibrated codes and impedances at each corner (bench calibration,
+extracted):
 
 .. list-table::
    :header-rows: 1
@@ -444,9 +539,9 @@ Calibrated codes and impedances at each corner:
      - 41.05
      - 40.33
    * - slow
-     - 22 / 22
-     - 41.84
-     - 41.44
+     - 23 / 23
+     - 40.06
+     - 39.68
    * - fast
      - 18 / 19
      - 39.25
@@ -460,13 +555,17 @@ Calibrated codes and impedances at each corner:
      - 40.16
      - 39.54
 
+In the mismatch run at slow (20 fixed seeds) the pull-up landed at 40.05 to
+41.92 ohm and the pull-down at 39.64 to 41.52 ohm, with codes 22 and 23.
+
 Supply ramp
 -----------
 
 The clamp's RC detector has a time constant of about 1 us, so a supply that
 rises faster than a few microseconds looks like an ESD event and turns the
 clamp on until the detector recovers. The ramp bench (at fast, in CI) runs
-four ramps from 0 to 1.32 V through about 1.5 ohm:
+four ramps from 0 to 1.32 V through about 1.5 ohm, and reads the current of
+the whole clamp cell (extracted clamp and output stage, CI run of the results):
 
 .. list-table::
    :header-rows: 1
@@ -475,17 +574,17 @@ four ramps from 0 to 1.32 V through about 1.5 ohm:
      - Clamp current peak
      - Time above 1 mA
    * - 10 us
-     - 0.0057 mA
+     - 0.031 mA
      - never
    * - 3 us
-     - 34.1 mA
-     - 0.71 us
+     - 35.7 mA
+     - 0.74 us
    * - 1 us
-     - 270 mA
-     - 1.11 us
+     - 270.8 mA
+     - 1.12 us
    * - 100 ns
-     - 270 mA
-     - 0.96 us
+     - 270.8 mA
+     - 0.98 us
 
 At 1 us and faster the clamp is fully on and the 1.5 ohm source alone sets the
 current. The supply must therefore rise in 10 us or more, or come from a
@@ -499,10 +598,10 @@ fraction e of VDD, the calibrated pull-down becomes
 RZQ (1/2 + e) / (1/2 - e), about 4 % per 1 % of VDD. The pull-up is searched
 against the copy of that pull-down at the same VREF, so the error cancels in
 it to first order. The calibrated pull-downs of the five corners (bench
-calibration, extracted stage) lie between 39.54 ohm (fast_cold) and
-41.44 ohm (slow). VREF may therefore be at most 1.5 % of VDD high (41.44 ohm
+calibration, extracted) lie between 39.54 ohm (fast_cold) and
+40.99 ohm (slow_hot). VREF may therefore be at most 1.8 % of VDD high (40.99 ohm
 reaches 44 ohm) and 2.3 % of VDD low (39.54 ohm reaches 36 ohm). At 1.2 V that
-is +18 mV and -28 mV, and we recommend a divider of 1 % resistors or better,
+is +21 mV and -28 mV, and we recommend a divider of 1 % resistors or better,
 which keeps VREF within 0.5 % of VDD and leaves the rest of the window to
 mismatch.
 
@@ -522,6 +621,7 @@ stage draws no current at any PAD level. The leakage bench (fast, 1.32 V,
      - Figure
    * - IE low, pad and clamp (uA)
      - 8.28
+
    * - IE low, DOUT (V)
      - 0.000006
    * - IE high, receiver's own current (uA)
@@ -532,23 +632,106 @@ The worst of PAD at VSS, VDD and VDD/2 with IE low is the leakage row.
 Area
 ----
 
+Each drawn block is one Magic script in ``layout/`` on the kit's own device
+generators. The area is the bounding box of its GDS, as
+``signoff run signoff/BLOCK.toml`` reports it (``BLOCK.area_um2``), from the
+CI run of the results above.
+
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - Area
-     - Source
-   * - escal_out (output stage with its primary diodes)
-     - 265 x 50.7 um, 13436 um2
-     - ``escal_out.area_um2`` of ``signoff run signoff/escal_out.toml``
+     - Contents
+     - Size (um)
+     - Area (um2)
+   * - escal_out
+     - 31.5 pull-up and 31.5 pull-down units, PAD primary diodes
+     - 265.0 x 50.7
+     - 13436
+   * - escal_clamp
+     - clamp NMOS, RC detector, inverters, keeper
+     - 96.0 x 138.0
+     - 13248
+   * - escal_zq_rep
+     - ZQ, PU and PD copy replica arrays with the half finger
+     - 67.4 x 56.4
+     - 3800
+   * - escal_zq_esd
+     - ZQ primary diodes, 500 ohm strip, secondary diodes
+     - 74.1 x 35.0
+     - 2595
+   * - escal_zq_mux
+     - comparator input pass gates, strips and 2 pF caps
+     - 80.0 x 58.6
+     - 4688
+   * - escal_cmp_pair
+     - comparator input pair, common centroid
+     - 82.2 x 14.5
+     - 1192
+   * - escal_cmp_latch
+     - comparator latch, clock chain and SR latch
+     - 46.3 x 18.0
+     - 833
+   * - drawn blocks in all
+     -
+     -
+     - 39792
    * - escal_ctrl, standard cells
-     - 5238 um2 (319 cells, 55 flip-flops)
-     - bench flow (``bash flow/run.sh``)
+     - 319 cells, 55 flip-flops (bench flow, ``bash flow/run.sh``)
+     -
+     - 5238
    * - escal_ctrl, core of the flow's floorplan
-     - 115.2 x 113.4 um, 13064 um2
-     - same
+     - same run
+     - 115.2 x 113.4
+     - 13064
 
-The other blocks are not drawn yet.
+The pre-driver, the receiver and the replica gating cells of escal_zq are
+not drawn; the benches take them from their schematics.
+
+Layouts
+~~~~~~~
+
+Each picture is made from the built GDS by ``make layout-picture``
+(``layout/picture.py``).
+
+.. figure:: escal_out_layout.png
+
+   escal_out (``layout/escal_out.tcl``): the pull-up row in its n-well above
+   the pull-down row, PAD between them to the primary diodes at the right.
+
+.. figure:: escal_clamp_layout.png
+
+   escal_clamp (``layout/escal_clamp.tcl``): two rows of 120 clamp fingers
+   between their buses, the inverters and keeper above them, the detector
+   strips at the left and the four capacitor squares at the top.
+
+.. figure:: escal_zq_rep_layout.png
+
+   escal_zq_rep (``layout/escal_zq_rep.tcl``): from the bottom the ZQ
+   replica, the PD copy and the PU replica in its n-well, each finger with its
+   own rppd strip and dummy fingers at both ends.
+
+.. figure:: escal_zq_esd_layout.png
+
+   escal_zq_esd (``layout/escal_zq_esd.tcl``): the NMOS primary diode below
+   the ZQ bus and the PMOS one above it, each in its guard ring, with the
+   500 ohm strip and the secondary diodes at the right.
+
+.. figure:: escal_zq_mux_layout.png
+
+   escal_zq_mux (``layout/escal_zq_mux.tcl``): the INP half and the INN half
+   mirrored about the centre, the caps below the VSS rail.
+
+.. figure:: escal_cmp_pair_layout.png
+
+   escal_cmp_pair (``layout/escal_cmp_pair.tcl``): eight units A B B A B A A B
+   with a dummy unit at each end, in one substrate ring.
+
+.. figure:: escal_cmp_latch_layout.png
+
+   escal_cmp_latch (``layout/escal_cmp_latch.tcl``): the mirrored
+   regeneration halves, the clock row below them and the SR latch beyond the
+   right half.
 
 Real-number model
 -----------------
@@ -586,41 +769,47 @@ transistors at the model's codes and in a calibration of their own.
      - same, model (ps)
    * - tt
      - 797 / 783
-     - 1.04 / 1.38
-     - -1.17
+     - 0.05 / 0.39
+     - -0.27
      - 524 / 534
      - 525 / 535
    * - slow
-     - 937 / 929
-     - 1.91 / 1.21
-     - -3.85
+     - 937 / 930
+     - 0.65 / -0.03
+     - -2.71
      - 761 / 777
      - 761 / 777
    * - fast
-     - 723 / 783
-     - 1.41 / 1.82
-     - -0.20
+     - 723 / 784
+     - -0.07 / 0.83
+     - 0.67
      - 425 / 408
      - 426 / 408
    * - slow_hot
-     - 1039 / 1123
-     - 1.04 / 0.97
-     - -2.51
+     - 1040 / 1124
+     - 0.33 / 0.87
+     - -1.35
      - 759 / 756
      - 760 / 757
    * - fast_cold
-     - 659 / 649
-     - 1.79 / 1.88
-     - -0.31
+     - 659 / 650
+     - -0.22 / 0.36
+     - 0.45
      - 398 / 385
      - 399 / 385
 
-The full replica fingers match a sixth of a unit within 0.13 % at every
-corner. ``make model-codes`` records the model's and the transistors' codes at
-each corner in ``model/codes.txt`` and keeps each corner's parameters in
+The fingers and the comparator are the extracted escal_zq_rep, escal_zq_mux,
+escal_cmp_pair and escal_cmp_latch, the units the extracted escal_out. The
+full replica fingers match a sixth of a unit within 0.13 % at every corner,
+the rest being the pad's rail, which the fingers' deck does not hold.
+``make model-codes`` records the model's and the transistors' codes at each
+corner in ``model/codes.txt`` and keeps each corner's parameters in
 ``model/params/``, which the controller bench reads. At its last run the codes
-were equal at all five corners. Figures of this section come from the bench
-model in ``make model-codes``, and the whole run gives the same. The fitted
+were equal at tt, fast, slow_hot and fast_cold; at slow the transistors'
+search on escal_zq alone stopped at 23 / 23 and the model's at 22 / 22, where
+ZQ lies within a millivolt of VREF at code 23 and adjacent codes differ by
+4.4 %. Figures of this section come from the bench model of the CI run of the
+results. The fitted
 edge parameters are:
 
 .. list-table::
@@ -756,9 +945,10 @@ which the model gives too fast (161 ps against 175 ps at tt).
 Plots
 -----
 
-The plots are made by ``make plots`` (``doc/plots.py``, 8 minutes on 4 cores)
-from fresh runs at tt, with impedance against code also at slow and fast. Each
-comes from the schematic with the extracted output stage. At the calibrated
+The plots are made by ``make plots`` (``doc/plots.py``, 8 minutes with 3
+jobs) from fresh runs at tt, with impedance against code also at slow and
+fast, on the tree of the results. Each comes from the seven drawn blocks
+extracted, with the pre-driver and the receiver from their schematics. At the calibrated
 code 19 the zcode run gives 41.03 ohm for the pull-up and 40.33 ohm for the
 pull-down, against 41.05 and 40.33 ohm from the calibration bench.
 
@@ -788,23 +978,20 @@ pull-down, against 41.05 and 40.33 ohm from the calibration bench.
    PAD, receiver gate and rail for the +1 kV HBM pulse on PAD, unpowered
    (bench hbm, tt).
 
-Late in the HBM decay, from about 770 ns when the pulse carries some 4 mA,
-the unpowered rail swings between about 0.46 and 1.1 V with a period near
-8.7 ns, and PAD and the receiver gate follow it. As the RC detector nears the
-first inverter's threshold, the chain turns the clamp off, the tail current
-lifts the rail within a nanosecond, and the chain turns the clamp back on.
-The same run with a four times shorter time step gave the same swing. After
-500 ns the rail stays below 1.19 V at every corner (fast_cold the highest),
-below the peaks of the first nanoseconds, which set the rows. A detector node
-capacitor, a weak latch and decoupling on VDD each moved or reshaped the
-swing without removing it, and a 1 nF chip rail only slows it. A detector
-of twice the time constant removes it, but a 10 us supply ramp then turns the
-clamp on (3.37 mA at fast, a scratch run on the extracted clamp), so the
-swing stays (design review, finding 19).
-
-.. figure:: escal_out_layout.png
-
-   escal_out as drawn by ``layout/escal_out.tcl`` (``make layout-picture``).
+Late in the HBM decay, from about 755 ns when the pulse carries some 4 mA,
+the unpowered rail swings between about 0.48 and 1.08 V, and PAD and the
+receiver gate follow it (extracted clamp, a scratch
+copy of the hbm bench at tt run to 3 us; it stops near 1.3 us and the rail
+settles at 1.1 V). As the RC detector nears the first inverter's threshold,
+the chain turns the clamp off, the tail current lifts the rail within a
+nanosecond, and the chain turns the clamp back on. The swing stays below the
+peaks of the first nanoseconds, which set the rows. On the schematic clamp a
+four times shorter time step gave the same swing, and a detector node
+capacitor, a weak latch and decoupling on VDD each moved or reshaped it
+without removing it. A detector of twice the time constant removes it, but a
+10 us supply ramp then turns the clamp on (3.37 mA at fast, a scratch copy
+of the ramp bench on the extracted clamp), so the swing stays (design review,
+finding 19; ``doc/failures.rst``).
 
 .. figure:: plots/tlp.png
 
@@ -812,9 +999,3 @@ swing stays (design review, finding 19).
    voltage read as the mean over 70 to 90 % of each pulse (bench tlp of
    ``signoff/escal_clamp.toml``, extracted clamp, ``make tlp-plot``).
 
-.. figure:: escal_clamp_layout.png
-
-   escal_clamp as drawn by ``layout/escal_clamp.tcl`` (``make
-   layout-picture``): the two rows of 120 clamp fingers between their buses,
-   the inverters and keeper above them, the detector strips at the left and
-   the four capacitor squares at the top.

@@ -200,8 +200,10 @@ is, what was changed, and the run that covers it. Runs are named by their bench
      - bench model at every corner (``lag_fall_ps``); the rail currents were
        read in a scratch copy of the ``make model-loads`` deck at tt, not kept
    * - 21
-     - The leakage stretch goal of 5 uA is missed at fast (9.16 uA), and
-       5.65 uA of it flows through the clamp NMOS.
+     - The leakage stretch goal of 5 uA is missed at fast: 9.16 uA, 5.65 uA
+       of it through the clamp NMOS, on the schematic clamp when the trial
+       ran; 9.15 uA with 5.98 uA in the clamp cell on the extracted clamp
+       (bench leakage in the CI run of the datasheet's results).
      - minor
      - Tried and not kept: two 2000 um NMOS in series with a three times
        wider inverter chain gave 6.12 uA, but a rail of 1.76 V and a
@@ -213,8 +215,8 @@ is, what was changed, and the run that covers it. Runs are named by their bench
        scratch copy of the clamp's schematic, not kept
    * - C1
      - Calibration holds only at the temperature where it ran. At a fixed
-       code the extracted stage gives 41.8/41.4 ohm at 0 C and 46.4/50.1 ohm
-       at 100 C (ss, 1.08 V, codes 22/22), and 39.2/40.3 ohm at 100 C and
+       code the extracted stage gives 40.1/39.7 ohm at 0 C and 44.4/48.0 ohm
+       at 100 C (ss, 1.08 V, codes 23/23), and 39.2/40.3 ohm at 100 C and
        35.8/33.5 ohm at 0 C (ff, 1.32 V, codes 18/19). Only RST_N restarts
        the search, which drops both drivers to the half unit for 28 cycles.
      - serious
@@ -224,7 +226,7 @@ is, what was changed, and the run that covers it. Runs are named by their bench
        CLK by two flops. After a supply step across the range the
        recalibration gives 40.39/40.06 ohm (slow) and 40.47/39.85 ohm (fast)
        with no code change while OE is high. The pull-down drifts 0.17 to
-       0.21 %/C, and at 1 C/s a request every 27 s keeps both drivers in the
+       0.21 %/C, and at 1 C/s a request every 48 s keeps both drivers in the
        window (datasheet).
      - bench recalibration at slow and fast (rows recalibration_pullup,
        recalibration_pulldown, recalibration_oe_high); ``make drift``

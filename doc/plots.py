@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-SOURCE = "schematic with the extracted output stage"
+SOURCE = "drawn blocks extracted, pre-driver and receiver from their schematics"
 CLOCK_PERIOD = 10e-9
 UI = 1.25e-9
 EYE_START = 400e-9
