@@ -63,10 +63,11 @@ the build from source. The source column says what was simulated:
 - model: the real-number model of `model/escal_pad_model.sv` in Icarus;
   Icarus: the controller's RTL; routed: the controller after OpenROAD.
 
-`signoff` calls a row of this configuration "met on the schematic" because
-the undrawn blocks of each bench are still netlists; its run folders hold the
-extracted subcircuits (for instance `build/signoff/escal/spec/calibration/tt/cells.spice`
-holds all seven from `build/pex/`).
+`signoff` reports these rows as "met on the schematic", and its notes name
+the blocks of each bench that come from a netlist with no layout extracted
+(the pre-driver, the receiver and the kit's standard cells). The run folders
+hold what was simulated: `build/signoff/escal/spec/calibration/tt/cells.spice`,
+for instance, holds all seven drawn blocks as extracted into `build/pex/`.
 
 | Row | Limit | tt | slow | fast | slow_hot | fast_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|---|
