@@ -275,30 +275,36 @@ kept (`doc/failures.rst`, design review findings 19 and 21).
 
 ## Run times
 
-From the CI run that made the results above (`.ci/run` on a fresh clone with
-an empty HOME, 8 cores). Each simulation runs on one thread with the other
-runs of the sign-off sharing the machine, and its time is read from its run
-folder (from the birth of its log to its last file):
+From the last two runs of `.ci/run` on a fresh clone with an empty HOME on
+8 cores: run B on this tree, and run A, which made the results above, on the
+same circuits, benches and configurations with the model parameters before
+their last refit and the documents before this text. Both ended with rc 0 and
+every configuration in SIGNOFF PASS, with the same figures. Each simulation
+runs on one thread with the other runs of the sign-off sharing the machine,
+and its time is read from its run folder (from the birth of its log to its
+last file):
 
-| Run | Time | Limit in its configuration |
-|---|---|---|
-| calibration bench, one corner or mismatch sample | 2.4 to 3.2 min | 12 min |
-| eye bench, slowest corner (fast_cold) | 8.5 min | 30 min |
-| recalibration bench, slow / fast | 7.0 / 6.0 min | 20 min |
-| model bench, slowest corner (fast_cold) | 5.2 min | 12 min |
-| hbm bench, slowest corner (fast); 2 kV at slow_hot | 2.2 min; 1.3 min | 10 min |
-| ramp, leakage | 0.4, 0.2 min | 5 min each |
-| flow bench (`bash flow/run.sh`, 2 threads) | 1.5 min | 5 min |
-| drawn blocks' configurations, all seven side by side | 0.8 min | |
-| spec check of `signoff run signoff/escal.toml`, every bench at once | 22.7 min | |
-| faults of `signoff/escal.toml` (five, one a calibration at tt) | 2.7 min | |
-| `make test`, wall | 26.6 min | |
-| `make test`, CPU time (user plus sys, every process on every core) | 160 core-minutes | |
+| Run | Run B | Run A | Limit in its configuration |
+|---|---|---|---|
+| calibration bench, one corner or mismatch sample | 2.3 to 2.9 min | 2.4 to 3.2 min | 12 min |
+| eye bench, slowest corner (fast_cold) | 7.8 min | 8.5 min | 30 min |
+| recalibration bench, slow / fast | 5.7 / 5.2 min | 7.0 / 6.0 min | 20 min |
+| model bench, slowest corner | 4.1 min (tt, fast) | 5.2 min (fast_cold) | 12 min |
+| hbm bench, slowest corner (fast); 2 kV at slow_hot | 1.9; 1.2 min | 2.2; 1.3 min | 10 min |
+| ramp, leakage | 0.4, 0.2 min | 0.4, 0.2 min | 5 min each |
+| flow bench (`bash flow/run.sh`, 2 threads) | 1.3 min | 1.5 min | 5 min |
+| each bench of a drawn block's configuration, slowest corner | at most 0.2 min | at most 0.2 min | 2 to 8 min |
+| drawn blocks' configurations, all seven side by side | 0.7 min | 0.8 min | |
+| spec check of `signoff run signoff/escal.toml`, every bench at once | 20.5 min | 22.7 min | |
+| faults of `signoff/escal.toml` (five, one a calibration at tt) | 2.7 min | 2.7 min | |
+| `make test`, wall | 24.3 min | 26.6 min | |
+| `make test`, CPU time (user plus sys, every process on every core) | 147 core-minutes | 160 core-minutes | |
+| whole `.ci/run`, wall | 24.3 min | 26.6 min | 35 min |
 
 The CPU time counts every simulation with the layout checks and the flow,
 so it bounds the simulations' core-minutes from above (limit 200), and a
-2-core machine needs about 80 minutes for them. The whole `.ci/run` took
-26.6 minutes (limit 35). Every limit is at least twice the run it bounds.
+2-core machine needs about 80 minutes for them. Every limit is at least twice
+the slower of the two runs it bounds.
 
 ## Commands
 
