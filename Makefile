@@ -54,27 +54,19 @@ build/stim/prbs7_1200.spice: tools/prbs.tcl
 	@mkdir -p $(@D)
 	tclsh $< -name prbs7_1200 -ui 0.8333333e-9 -edge 50e-12 -start 600e-9 -periods 1 > $@
 
-# Drawn blocks, each by its own Magic script, and their ports in schematic order
-DRAWN := escal_out
-PORTS_escal_out := PAD PUG0 PUG1 PUG2 PUG3 PUG4 PUG5 PDG0 PDG1 PDG2 PDG3 PDG4 PDG5 VDD VSS
-DRAWN += escal_zq_rep
-PORTS_escal_zq_rep := ZQ MID GZQ0 GZQ1 GZQ2 GZQ3 GZQ4 GPU0 GPU1 GPU2 GPU3 GPU4 GPD0 GPD1 GPD2 GPD3 GPD4 \
-                      PUEN VDD VSS
-DRAWN += escal_zq_esd
-PORTS_escal_zq_esd := ZQ ZQI VDD VSS
-DRAWN += escal_zq_mux
-PORTS_escal_zq_mux := ZQI MID VREF SEL_PU SELB GRN GRP INP INN VDD VSS
-DRAWN += escal_cmp_pair
-PORTS_escal_cmp_pair := INP INN XM XP TAIL VSS
-DRAWN += escal_clamp
-PORTS_escal_clamp := VDD VSS
-DRAWN += escal_cmp_latch
-PORTS_escal_cmp_latch := CLK XM XP TAIL CMP_HI VDD VSS
+# Drawn blocks, each by its own Magic script, with the size of its picture
+DRAWN := escal_out escal_zq_rep escal_zq_esd escal_zq_mux escal_cmp_pair escal_clamp escal_cmp_latch
+PICTURE_escal_zq_rep := 960 800
+PICTURE_escal_zq_esd := 1480 700
+PICTURE_escal_zq_mux := 1200 880
+PICTURE_escal_cmp_pair := 1600 320
+PICTURE_escal_clamp := 700 1000
+PICTURE_escal_cmp_latch := 1400 560
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
 # Magic draws a block and prints its checks; KLayout adds EXTBlock
-build/gds/%.gds: layout/%.tcl layout/extblock.py
+build/gds/%.gds: layout/%.tcl layout/paint.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< | grep -E '^[a-z_]+ = '
@@ -83,36 +75,18 @@ build/gds/%.gds: layout/%.tcl layout/extblock.py
 
 pex: $(DRAWN:%=build/pex/%.spice)
 
-# Magic exits 0 even when the script stops, so a stale netlist must not survive
-build/pex/%.spice: build/gds/%.gds layout/extract.tcl
+# Magic exits 0 even when the script stops, so a stale netlist must not
+# survive. The ports come in the order of the block's schematic netlist.
+build/pex/%.spice: build/gds/%.gds layout/extract.tcl $(NETLISTS) $(GENERATED)
 	rm -f $@
-	CELL=$* PORTS="$(PORTS_$*)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl | grep -E '^pex_'
+	CELL=$* SCHEMATIC=$(firstword $(wildcard circuits/$*.spice) build/netlist/$*.spice) \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl | grep -E '^pex_'
 	@test -s $@
 
-layout-picture: doc/escal_out_layout.png doc/escal_zq_rep_layout.png doc/escal_zq_esd_layout.png \
-                doc/escal_zq_mux_layout.png doc/escal_cmp_pair_layout.png doc/escal_clamp_layout.png \
-                doc/escal_cmp_latch_layout.png
+layout-picture: $(DRAWN:%=doc/%_layout.png)
 
-doc/escal_out_layout.png: build/gds/escal_out.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@
-
-doc/escal_zq_rep_layout.png: build/gds/escal_zq_rep.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@ 960 800
-
-doc/escal_zq_esd_layout.png: build/gds/escal_zq_esd.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@ 1480 700
-
-doc/escal_zq_mux_layout.png: build/gds/escal_zq_mux.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@ 1200 880
-
-doc/escal_cmp_pair_layout.png: build/gds/escal_cmp_pair.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@ 1600 320
-
-doc/escal_clamp_layout.png: build/gds/escal_clamp.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@ 700 1000
-
-doc/escal_cmp_latch_layout.png: build/gds/escal_cmp_latch.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@ 1400 560
+doc/%_layout.png: build/gds/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ $(PICTURE_$*)
 
 build: netlists generated rtl stimuli layout pex
 

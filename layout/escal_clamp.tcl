@@ -1,27 +1,13 @@
 # ESCAL power clamp layout, run by Magic in batch mode (make layout)
 
+source [file join [file dirname [info script]] paint.tcl]
+set block escal_clamp
+
 set pitch 0.51
 set clampFingers 120
 set clampHw 2.5
 set busWidth 12.0
 set ringWidth 0.8
-
-# Drawing helpers
-proc rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
-    paint $layer
-}
-
-proc place {cell x y} {
-    box values $x $y $x $y
-    getcell $cell child 0 0
-}
-
-proc device {name args} {
-    set cell [magic::gencell_makecell sg13g2::$name {*}$args]
-    load escal_clamp
-    return $cell
-}
 
 # Tie strip with a contact strip along its middle
 proc tie {tap contact x0 y0 x1 y1} {
@@ -31,12 +17,7 @@ proc tie {tap contact x0 y0 x1 y1} {
 }
 
 # Metal2 to metal5 with vias between them
-proc bus {x0 y0 x1 y1} {
-    foreach layer {metal2 metal3 metal4 metal5} { rect $layer $x0 $y0 $x1 $y1 }
-    foreach via {via2 via3 via4} {
-        rect $via [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
-    }
-}
+proc bus {x0 y0 x1 y1} { stack $x0 $y0 $x1 $y1 {metal2 metal3 metal4 metal5} {via2 0.1 via3 0.1 via4 0.1} }
 
 # Via from metal2 down to metal1 at a point
 proc drop {x y} {

@@ -1,5 +1,8 @@
 # ESCAL comparator latch and clock layout, run by Magic in batch mode (make layout)
 
+source [file join [file dirname [info script]] paint.tcl]
+set block escal_cmp_latch
+
 set yN 1.5
 set yP 11.6
 set vssRail {-2.6 -0.6}
@@ -68,30 +71,17 @@ set clockSlices {
      p M12 - 1 0.13 1 0.51 {CKB VDD} CLK}
 }
 
-# Drawing helpers
-proc rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
-    paint $layer
-}
-
-proc place {cell x y} {
-    box values $x $y $x $y
-    getcell $cell child 0 0
-}
-
 # The generator's gate contacts on a 0.2 um wide device come within 0.16 um
 # of its drain and source metal (M1.b), so such a device is drawn without
 # them and gets its own contact 0.2 um further out (see mos)
-proc device {type w l nf} {
+proc generated {type w l nf} {
     global cells
     set key "$type $w $l $nf"
     if {![dict exists $cells $key]} {
-        set top [expr {$type eq "n"}]
-        set bottom [expr {1 - $top}]
-        if {$w < 0.4} { lassign {0 0} top bottom }
-        dict set cells $key [magic::gencell_makecell sg13g2::sg13_lv_${type}mos w $w l $l nf $nf guard 0 \
-            topc $top botc $bottom viagate 0]
-        load escal_cmp_latch
+        set upper [expr {$type eq "n"}]
+        set lower [expr {1 - $upper}]
+        if {$w < 0.4} { lassign {0 0} upper lower }
+        dict set cells $key [device sg13_lv_${type}mos w $w l $l nf $nf guard 0 topc $upper botc $lower viagate 0]
     }
     return [dict get $cells $key]
 }
@@ -184,7 +174,7 @@ proc mos {row d s w l nf pitch nets gateNet jog} {
     set y [expr {$row eq "n" ? $yN : $yP}]
     set hw [expr {$w / 2.0}]
     set reach [expr {$nf / 2.0 * $pitch}]
-    place [device $row $w $l $nf] [expr {$s * $d}] $y
+    place [generated $row $w $l $nf] [expr {$s * $d}] $y
     for {set k 0} {$k <= $nf} {incr k} {
         column $row [expr {$s * ($d - $reach + $k * $pitch)}] $y $hw [lindex $nets $k]
     }

@@ -1,5 +1,8 @@
 # ESCAL comparator input pair layout, run by Magic in batch mode (make layout)
 
+source [file join [file dirname [info script]] paint.tcl]
+set block escal_cmp_pair
+
 set hw 1.5
 set length 1.0
 set pitch 1.38
@@ -28,32 +31,9 @@ proc place_of {kind x} {
     return $index
 }
 
-# Drawing helpers
-proc rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
-    paint $layer
-}
-
-proc place {cell x y} {
-    box values $x $y $x $y
-    getcell $cell child 0 0
-}
-
 # Via2 from a strip at x onto the metal3 line whose lower edge is y
 proc via2 {x y} {
     rect via2 [expr {$x - 0.1}] [expr {$y + 0.15}] [expr {$x + 0.1}] [expr {$y + $::lineWidth - 0.15}]
-}
-
-# Tap ring of width ringWidth with a contact strip along its middle
-proc ring {tap contact x0 y0 x1 y1} {
-    global ringWidth
-    set w $ringWidth
-    foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0 + $w}]  $x0 [expr {$y1 - $w}] $x1 $y1 \
-                            $x0 $y0 [expr {$x0 + $w}] $y1  [expr {$x1 - $w}] $y0 $x1 $y1] {
-        rect $tap $a $b $c $d
-        rect metal1 $a $b $c $d
-        rect $contact [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
-    }
 }
 
 # One unit. Every drain strip runs up over both drain lines and every gate

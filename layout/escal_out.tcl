@@ -1,5 +1,8 @@
 # ESCAL output stage layout, run by Magic in batch mode (make layout)
 
+source [file join [file dirname [info script]] paint.tcl]
+set block escal_out
+
 set slot 5.88
 set fingerPitch 0.68
 set stripPitch 0.98
@@ -19,12 +22,6 @@ for {set k 1} {$k <= 15} {incr k} {
     lset legs [expr {16 + $k}] [lindex $pairLegs [expr {$k - 1}]]
 }
 
-# Drawing helpers
-proc rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
-    paint $layer
-}
-
 # Side geometry: u runs from the device centre towards PAD
 proc side {name} {
     global side
@@ -32,18 +29,6 @@ proc side {name} {
 }
 proc y {u} { return [expr {$::side(y0) + $::side(dir) * $u}] }
 proc band {layer x0 x1 u0 u1} { rect $layer $x0 [y $u0] $x1 [y $u1] }
-
-proc place {cell x y} {
-    box values $x $y $x $y
-    getcell $cell child 0 0
-}
-
-# Generated kit devices
-proc device {name args} {
-    set cell [magic::gencell_makecell sg13g2::$name {*}$args]
-    load escal_out
-    return $cell
-}
 
 # One unit: nf fingers with their drain strips, gate on a gate line
 proc unit {x nf leg {dummy 0}} {
@@ -99,18 +84,6 @@ proc unit {x nf leg {dummy 0}} {
     band via1 [expr {$jx - 0.15}] [expr {$jx + 0.15}] [expr {-$lineIn - 0.05}] [expr {-$lineIn - 0.35}]
 }
 
-# Tap ring of width ringWidth with a contact strip along its middle
-proc ring {tap contact x0 y0 x1 y1} {
-    global ringWidth
-    set w $ringWidth
-    foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0 + $w}]  $x0 [expr {$y1 - $w}] $x1 $y1 \
-                            $x0 $y0 [expr {$x0 + $w}] $y1  [expr {$x1 - $w}] $y0 $x1 $y1] {
-        rect $tap $a $b $c $d
-        rect metal1 $a $b $c $d
-        rect $contact [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
-    }
-}
-
 # Primary diode: gate-off MOS, drains to PAD, gate and sources to the rail
 proc diode {x cell nf pitch} {
     global side
@@ -134,12 +107,9 @@ proc diode {x cell nf pitch} {
 
 # Metal stack of a bus, vias everywhere metal2 is drawn
 proc bus {x0 y0 x1 y1 {withMetal2 1}} {
-    foreach layer {metal3 metal4 metal5 metal6} { rect $layer $x0 $y0 $x1 $y1 }
     set vias {via3 0.1 via4 0.1 via5 0.45}
     if {$withMetal2} { lappend vias via2 0.1 }
-    foreach {via inset} $vias {
-        rect $via [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-    }
+    stack $x0 $y0 $x1 $y1 {metal3 metal4 metal5 metal6} $vias
 }
 
 load escal_out

@@ -1,17 +1,14 @@
 # ESCAL ZQ protection layout, run by Magic in batch mode (make layout)
 
+source [file join [file dirname [info script]] paint.tcl]
+set block escal_zq_esd
+
 set railWidth 6.0
 set railIn 3.0
 set ringWidth 0.8
 set busLow 2.5
 set busHigh 14.5
 set drainWidth 0.3
-
-# Drawing helpers
-proc rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
-    paint $layer
-}
 
 # Rows: u runs from the device centre towards the ZQ bus
 proc row {y0 dir} {
@@ -20,17 +17,6 @@ proc row {y0 dir} {
 }
 proc y {u} { return [expr {$::rowY + $::rowDir * $u}] }
 proc band {layer x0 x1 u0 u1} { rect $layer $x0 [y $u0] $x1 [y $u1] }
-
-proc place {cell x y} {
-    box values $x $y $x $y
-    getcell $cell child 0 0
-}
-
-proc device {name args} {
-    set cell [magic::gencell_makecell sg13g2::$name {*}$args]
-    load escal_zq_esd
-    return $cell
-}
 
 # Diode as escal_out draws it: gate-off MOS, drains up to the bus, gate
 # and sources down to the rail
@@ -53,24 +39,9 @@ proc diode {x cell nf pitch hw busIn} {
     }
 }
 
-# Tap ring of width ringWidth with a contact strip along its middle
-proc ring {tap contact x0 y0 x1 y1} {
-    global ringWidth
-    set w $ringWidth
-    foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0 + $w}]  $x0 [expr {$y1 - $w}] $x1 $y1 \
-                            $x0 $y0 [expr {$x0 + $w}] $y1  [expr {$x1 - $w}] $y0 $x1 $y1] {
-        rect $tap $a $b $c $d
-        rect metal1 $a $b $c $d
-        rect $contact [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
-    }
-}
-
 # Metal stack of a bus, vias everywhere metal2 is drawn
 proc bus {x0 y0 x1 y1} {
-    foreach layer {metal2 metal3 metal4 metal5 metal6} { rect $layer $x0 $y0 $x1 $y1 }
-    foreach {via inset} {via2 0.1 via3 0.1 via4 0.1 via5 0.45} {
-        rect $via [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-    }
+    stack $x0 $y0 $x1 $y1 {metal2 metal3 metal4 metal5 metal6} {via2 0.1 via3 0.1 via4 0.1 via5 0.45}
 }
 
 load escal_zq_esd

@@ -1,5 +1,8 @@
 # ESCAL comparator input mux layout, run by Magic in batch mode (make layout)
 
+source [file join [file dirname [info script]] paint.tcl]
+set block escal_zq_mux
+
 set hw 2.5
 set pitch 0.51
 set ringWidth 0.8
@@ -18,46 +21,9 @@ set gateLines {3.6 4.6}
 set vssIn 6.0
 set vddIn 8.0
 
-# Drawing helpers
-proc rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
-    paint $layer
-}
-
 # Mirror: s is -1 on the INP half and 1 on the INN half, x counts from the centre
 proc mx {x} { return [expr {$::s * $x}] }
 proc hrect {layer x0 y0 x1 y1} { rect $layer [mx $x0] $y0 [mx $x1] $y1 }
-
-proc place {cell x y} {
-    box values $x $y $x $y
-    getcell $cell child 0 0
-}
-
-proc device {name args} {
-    set cell [magic::gencell_makecell sg13g2::$name {*}$args]
-    load escal_zq_mux
-    return $cell
-}
-
-# Metal stack, vias everywhere
-proc stack {x0 y0 x1 y1 layers vias} {
-    foreach layer $layers { rect $layer $x0 $y0 $x1 $y1 }
-    foreach {via inset} $vias {
-        rect $via [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-    }
-}
-
-# Tap ring of width ringWidth with a contact strip along its middle
-proc ring {tap contact x0 y0 x1 y1} {
-    global ringWidth
-    set w $ringWidth
-    foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0 + $w}]  $x0 [expr {$y1 - $w}] $x1 $y1 \
-                            $x0 $y0 [expr {$x0 + $w}] $y1  [expr {$x1 - $w}] $y0 $x1 $y1] {
-        rect $tap $a $b $c $d
-        rect metal1 $a $b $c $d
-        rect $contact [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
-    }
-}
 
 # Via2 from a strip at x onto the metal3 line whose lower edge is y
 proc via2 {x y} {

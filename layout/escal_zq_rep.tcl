@@ -1,5 +1,8 @@
 # ESCAL calibration replica arrays, run by Magic in batch mode (make layout)
 
+source [file join [file dirname [info script]] paint.tcl]
+set block escal_zq_rep
+
 set pitch 3.4
 set fingerPitch 0.68
 set stripPitch 0.98
@@ -19,12 +22,6 @@ foreach {a b} $left { lappend pairs [list $a $b] }
 lappend pairs {d 0} {5 d}
 foreach {a b} $right { lappend pairs [list $a $b] }
 
-# Drawing helpers
-proc rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
-    paint $layer
-}
-
 # Side geometry: u runs from the device centre towards the side's bus
 proc side {name} {
     global side
@@ -32,18 +29,6 @@ proc side {name} {
 }
 proc y {u} { return [expr {$::side(y0) + $::side(dir) * $u}] }
 proc band {layer x0 x1 u0 u1} { rect $layer $x0 [y $u0] $x1 [y $u1] }
-
-proc place {cell x y} {
-    box values $x $y $x $y
-    getcell $cell child 0 0
-}
-
-# Generated kit devices
-proc device {name args} {
-    set cell [magic::gencell_makecell sg13g2::$name {*}$args]
-    load escal_zq_rep
-    return $cell
-}
 
 # One finger of a two-finger device: k is -1 for the left finger, 1 for the
 # right one. Drain on the outer column, source shared in the middle.
@@ -134,24 +119,9 @@ proc pair {x legs} {
     if {$halfHere} { half $x }
 }
 
-# Tap ring of width ringWidth with a contact strip along its middle
-proc ring {tap contact x0 y0 x1 y1} {
-    global ringWidth
-    set w $ringWidth
-    foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0 + $w}]  $x0 [expr {$y1 - $w}] $x1 $y1 \
-                            $x0 $y0 [expr {$x0 + $w}] $y1  [expr {$x1 - $w}] $y0 $x1 $y1] {
-        rect $tap $a $b $c $d
-        rect metal1 $a $b $c $d
-        rect $contact [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
-    }
-}
-
 # Metal stack of a bus, vias everywhere
 proc bus {x0 y0 x1 y1} {
-    foreach layer {metal2 metal3 metal4 metal5 metal6} { rect $layer $x0 $y0 $x1 $y1 }
-    foreach {via inset} {via2 0.1 via3 0.1 via4 0.1 via5 0.45} {
-        rect $via [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-    }
+    stack $x0 $y0 $x1 $y1 {metal2 metal3 metal4 metal5 metal6} {via2 0.1 via3 0.1 via4 0.1 via5 0.45}
 }
 
 load escal_zq_rep

@@ -1,5 +1,6 @@
 # Extraction of a drawn block for simulation, capacitance only (make pex).
-# CELL names the block and PORTS its ports in the schematic's order.
+# CELL names the block and SCHEMATIC its schematic netlist, whose .subckt
+# line gives the ports and their order.
 #
 # Fingers in parallel are merged into one device with m, because one device
 # a finger doubled the run time of the benches, and pre_layout=0 keeps the
@@ -11,7 +12,12 @@
 # section would.
 
 set cell $env(CELL)
-set ports $env(PORTS)
+set stream [open $env(SCHEMATIC)]
+set text [string map {"\n+" " "} [read $stream]]
+close $stream
+if {![regexp -line -nocase "^\\.subckt $cell (.+)\$" $text -> ports]} {
+    error "extract.tcl: no .subckt $cell in $env(SCHEMATIC)"
+}
 set folder build/pex
 file mkdir $folder
 
