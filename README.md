@@ -337,7 +337,7 @@ in `signoff/pending`, which CI prints.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file: xschem leaf cells (`.sch`) and the SPICE levels above (`.spice`) |
-| `layout/` | one Magic script for each drawn block, the extraction script, and the KLayout scripts for the EXTBlock layer and the pictures |
+| `layout/` | one Magic script for each drawn block, the painting primitives they share (`paint.tcl`), the extraction script, and the KLayout scripts for the EXTBlock layer and the pictures |
 | `rtl/` | the calibration controller and its co-simulation wrapper |
 | `model/` | the real-number model of the pad and its wrapper with the controller behind the IP's ports, its parameter fit, the record of its codes, its parameters at each corner and its edges across loads |
 | `flow/` | the controller's ORFS configuration, its SDC, the flow's hooks and `run.sh` |
