@@ -57,10 +57,12 @@ after it, and requests that come closer together than one search are served
 once more after the search in progress.
 
 The user requests a recalibration while the bus is idle, for instance during
-a refresh. From the request until the codes load, every period with OE low
-must last either at least six CLK cycles, so that the load lands while the
-drivers are off, or less than two cycles, which never loads. Periods of two
-to five cycles can load the codes just as OE rises again. If the bus is idle
+a refresh. A load that waits for an idle period lands on the fifth rising
+CLK edge after OE falls, so it lands while the drivers are off when the
+period lasts at least six cycles, and never when it lasts less than two. The
+synchronised OE lags the pin by up to two cycles, so a search that ends
+within two cycles after OE rises, after an idle period of four cycles or
+more, still loads its codes while the pad drives. If the bus is idle
 when the search ends, the load lands 31 cycles after the first rising edge
 that sees the request.
 Until the load the old codes keep driving. In the recalibration bench OE is
@@ -79,7 +81,7 @@ codes, requests a recalibration with OE toggling, and measures again:
      - Codes PU / PD
      - Old codes, PU / PD (ohm)
      - New codes, PU / PD (ohm)
-     - Code changes with OE high
+     - Code changes with OE high (this bench's OE timing)
    * - slow (ss, 0 C)
      - 1.08 to 1.32 V
      - 23 / 23 to 19 / 19
@@ -140,11 +142,21 @@ and the impedance rises with temperature. The headroom is the calibrated
 value's margin to 36 or 44 ohm, in the direction the temperature can move,
 over the steepest slope between the sampled points. The pull-down sets it
 everywhere. The interval between requests is the headroom divided by the
-temperature slope: with a die that heats at 1 C/s, a request at least every
-48 s keeps both drivers in the window at every corner (slow sets it), and at
-0.1 C/s every 8 minutes. The run holds escal_out and escal_clamp extracted
+temperature slope. The run holds escal_out and escal_clamp extracted
 (``make drift`` on the tree of the results, at the transistor codes of
 ``model/codes.txt``).
+
+The table's intervals hold at these nominal calibrations only. A chip's
+calibration lands anywhere in its code step and its offsets, and one nearer
+the edge of the window leaves proportionally less headroom. The highest of
+our runs, the pull-down at 41.52 ohm in the mismatch run at slow (bench
+calibration, 20 seeds, calibrated at 0 C), reaches 44 ohm after 26 C at that
+corner's steepest slope, 0.226 % of the calibrated value per C; the
+pull-up's highest, 41.88 ohm, after 41 C. With a die that heats at 1 C/s, a
+request at least every 26 s keeps both drivers in the window at every
+calibration our runs produce, and at 0.1 C/s every 4.4 minutes. The mismatch
+run covers slow only, so how low a calibration at the hot corners can land,
+and with it their headroom toward 36 ohm, is not known from a run.
 
 Ports
 -----
@@ -564,7 +576,8 @@ The margin is the distance from the worst value to the nearest limit.
      - 3.85 ohm
      - extracted
      - bench recalibration
-   * - live-code changes while OE is high, our own
+   * - live-code changes while OE is high at the recalibration bench's OE
+       timing, our own
      - 0
      - 0 (slow and fast)
      - none
@@ -990,16 +1003,18 @@ VREF accuracy
 -------------
 
 The pull-down search stops where ZQ equals VREF. With VREF at VDD/2 plus a
-fraction e of VDD, the calibrated pull-down becomes
-RZQ (1/2 + e) / (1/2 - e), about 4 % per 1 % of VDD. The pull-up is searched
-against the copy of that pull-down at the same VREF, so the error cancels in
-it to first order. The calibrated pull-downs of the five corners (bench
-calibration, extracted) lie between 39.54 ohm (fast_cold) and
-40.99 ohm (slow_hot). VREF may therefore be at most 1.8 % of VDD high (40.99 ohm
-reaches 44 ohm) and 2.3 % of VDD low (39.54 ohm reaches 36 ohm). At 1.2 V that
-is +21 mV and -28 mV, and we recommend a divider of 1 % resistors or better,
-which keeps VREF within 0.5 % of VDD and leaves the rest of the window to
-mismatch.
+fraction e of VDD, the replica pull-down becomes RZQ (1/2 + e) / (1/2 - e)
+and the calibrated pull-down a sixth of it, about 4 % per 1 % of VDD. The
+pull-up is searched against the copy of that pull-down at the same VREF, so
+the error cancels in it to first order. The calibrated pull-downs of our
+runs (bench calibration, extracted: the five corners and the 20-seed
+mismatch run at slow) lie between 39.54 ohm (fast_cold) and 41.52 ohm
+(mismatch, slow). VREF may therefore be at most 1.4 % of VDD high (41.52 ohm
+reaches 44 ohm) and 2.3 % of VDD low (39.54 ohm reaches 36 ohm). At 1.2 V
+that is +17 mV and -28 mV. The mismatch run covers slow only, so a
+calibration at another corner may land nearer an edge and tolerate less. We
+recommend a divider of 1 % resistors or better, which keeps VREF within
+0.5 % of VDD and leaves the rest of the window to mismatch.
 
 Receiver enable
 ---------------

@@ -225,13 +225,17 @@ is, what was changed, and the run that covers it. Runs are named by their bench
        the search, which drops both drivers to the half unit for 28 cycles.
      - serious
      - CAL_REQ runs both searches again into shadow codes while the live
-       codes drive; both live codes load together on a falling CLK edge that
-       finds OE low, and never while OE is high. RST_N is synchronised to
-       CLK by two flops. After a supply step across the range the
-       recalibration gives 40.39/40.06 ohm (slow) and 40.47/39.85 ohm (fast)
-       with no code change while OE is high. The pull-down drifts 0.17 to
-       0.21 %/C, and at 1 C/s a request every 48 s keeps both drivers in the
-       window (datasheet).
+       codes drive; both live codes load together on the fifth rising CLK
+       edge after OE falls, so with the drivers off when OE stays low six
+       cycles or more. The synchronised OE lags the pin by up to two cycles,
+       so a search that ends within two cycles after OE rises still loads
+       while the pad drives. RST_N is synchronised to CLK by two flops.
+       After a supply step across the range the recalibration gives
+       40.39/40.06 ohm (slow) and 40.47/39.85 ohm (fast) with no code change
+       while OE is high at the bench's OE timing. The pull-down drifts 0.17
+       to 0.21 %/C; at 1 C/s a request every 26 s keeps the highest
+       calibration of our runs (41.52 ohm, mismatch at slow) in the window
+       (datasheet).
      - bench recalibration at slow and fast (rows recalibration_pullup,
        recalibration_pulldown, recalibration_oe_high); ``make drift``
        (``doc/drift.txt``); bench logic (requests during power-up, while OE

@@ -150,9 +150,13 @@ Live codes loaded on the edge that launches OE
 
 The first recalibration loaded both live codes on a rising CLK edge that
 sampled OE low. The user's logic launches OE on the same rising edge, so a
-driver could turn on while its code was still changing. The live codes now
-load on the falling edge that finds OE low, half a cycle before OE can next
-change (controller bench, case of a request while OE is high).
+driver could turn on while its code was still changing. OE now passes a
+two-flop synchroniser, and the live codes load on the fifth rising edge after
+OE falls, with the drivers off when OE stays low six cycles or more. The
+synchronised OE lags the pin by up to two cycles, so a search that ends
+within two cycles after OE rises still loads while the pad drives; the
+datasheet's Recalibration gives the rule (controller bench, case of a
+request while OE is high).
 
 Request held through a reset
 ----------------------------

@@ -85,9 +85,11 @@ module escal_ctrl (
 
   // Bus idle
   // oe comes from the memory controller's clock, so it passes two flops
-  // before it is counted. A load waits for IDLE_EDGES low samples in a row,
-  // and the codes change two edges after the last of them, so the bus must
-  // stay idle at least IDLE_EDGES + 3 cycles for a load to land safely.
+  // before it is counted. A waiting load lands on the fifth rising edge after
+  // oe falls: with the drivers off when oe stays low six cycles or more,
+  // never when it stays low less than two. oe_sync lags oe by up to two
+  // edges, so a search that ends within two edges after oe rises, after
+  // four idle cycles or more, still loads while the pad drives.
   logic [1:0] oe_sync;
   logic [1:0] idle_count;
   logic       bus_idle;

@@ -78,7 +78,7 @@ for instance, holds all seven drawn blocks as extracted into `build/pex/`.
 | mismatch run, samples in window | at least 19 of 20 | | 20 of 20 | | | | calibration | extracted |
 | recalibrated pull-up after the supply step (ohm) | 36 to 44, our own | | 40.39 | 40.47 | | | recalibration | extracted |
 | recalibrated pull-down after the supply step (ohm) | 36 to 44, our own | | 40.06 | 39.85 | | | recalibration | extracted |
-| live-code changes while OE is high | 0, our own | | 0 | 0 | | | recalibration | extracted |
+| live-code changes while OE is high, at the recalibration bench's OE timing | 0, our own | | 0 | 0 | | | recalibration | extracted |
 | eye height at 800 Mb/s (% of swing) | at least 50 | 99.994 | 99.97 | 100.0 | 99.94 | 100.0 | eye | extracted |
 | eye height at 1.2 Gb/s (% of swing) | stretch, at least 50 | 99.61 | 98.67 | 99.83 | 98.75 | 99.88 | eye | extracted |
 | receive errors at 800 Mb/s (bits) | 0 | 0 | 0 | 0 | 0 | 0 | eye | extracted |
