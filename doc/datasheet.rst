@@ -57,9 +57,9 @@ after it, and requests that come closer together than one search are served
 once more after the search in progress.
 
 The user requests a recalibration while the bus is idle, for instance during
-a refresh. A load that waits for an idle period lands on the fifth rising
-CLK edge after OE falls, so it lands while the drivers are off when the
-period lasts at least six cycles, and never when it lasts less than two. The
+a refresh. A load that waits for an idle period therefore lands while the
+drivers are off when the period lasts at least six cycles, and never when it
+lasts less than two. The
 synchronised OE lags the pin by up to two cycles, so a search that ends
 within two cycles after OE rises, after an idle period of four cycles or
 more, still loads its codes while the pad drives. If the bus is idle
